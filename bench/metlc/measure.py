@@ -1,0 +1,168 @@
+"""Waveform and table measurements used by the metlc benches."""
+
+import math
+
+
+class MeasureError(Exception):
+    """A measurement could not be made from its input."""
+
+
+def _check_trace(time, value):
+    if len(time) != len(value):
+        raise MeasureError("time and value differ in length")
+    if len(time) < 2:
+        raise MeasureError("trace has fewer than two points")
+    for point in value:
+        if not math.isfinite(point):
+            raise MeasureError("trace holds a value that is not finite")
+    for earlier, later in zip(time, time[1:]):
+        if not later > earlier:
+            raise MeasureError("time does not increase")
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated."""
+    _check_trace(time, value)
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    found = []
+    for index in range(1, len(time)):
+        before = value[index - 1] - level
+        after = value[index] - level
+        rising = before < 0 <= after
+        falling = before >= 0 > after
+        if (rising and edge != "fall") or (falling and edge != "rise"):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def frequency(time, value, level=0.0, start=None, stop=None, least_cycles=8):
+    """Mean frequency from the rising crossings of level between start and stop."""
+    edges = crossings(time, value, level, "rise")
+    if start is not None:
+        edges = [t for t in edges if t >= start]
+    if stop is not None:
+        edges = [t for t in edges if t <= stop]
+    if len(edges) < least_cycles + 1:
+        raise MeasureError(f"only {len(edges)} rising crossings in the window")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def band_overlap(table):
+    """Smallest overlap of adjacent bands as a share of their band step, in percent.
+
+    table maps each band code to the frequencies at the two ends of the control
+    window. Bands are ordered by their centre frequency, whichever way the code
+    runs. The step between two adjacent bands is the distance of their centres.
+    """
+    if len(table) < 2:
+        raise MeasureError("fewer than two bands")
+    spans = []
+    for code, ends in table.items():
+        if len(ends) != 2:
+            raise MeasureError(f"band {code} has {len(ends)} ends, not 2")
+        low, high = sorted(ends)
+        if not (math.isfinite(low) and math.isfinite(high)) or low <= 0:
+            raise MeasureError(f"band {code} has no valid frequencies")
+        spans.append((0.5 * (low + high), low, high, code))
+    spans.sort()
+    worst = None
+    for (centre_a, low_a, high_a, code_a), (centre_b, low_b, high_b, code_b) in zip(spans, spans[1:]):
+        step = centre_b - centre_a
+        if step <= 0:
+            raise MeasureError(f"bands {code_a} and {code_b} share a centre")
+        share = 100.0 * (high_a - low_b) / step
+        if worst is None or share < worst:
+            worst = share
+    return worst
+
+
+def phase_errors(reference_edges, feedback_edges, period):
+    """Pairs each reference edge with the nearest feedback edge.
+
+    Returns (time, error) with error = reference time minus feedback time, so a
+    positive error means the feedback clock leads. An edge with no partner within
+    half a period is an error of the measurement, not a phase error.
+    """
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if not reference_edges or not feedback_edges:
+        raise MeasureError("no edges to compare")
+    pairs = []
+    index = 0
+    for reference in reference_edges:
+        while index + 1 < len(feedback_edges) and abs(feedback_edges[index + 1] - reference) <= abs(feedback_edges[index] - reference):
+            index += 1
+        error = reference - feedback_edges[index]
+        if abs(error) > 0.5 * period:
+            raise MeasureError(f"reference edge at {reference:.4e} s has no feedback edge within half a period")
+        pairs.append((reference, error))
+    return pairs
+
+
+def pump_code(gain_hz_per_volt, resistance, ratio, crossover_hz, unit_amp, codes=range(1, 32)):
+    """Pump code whose current sets the crossover Icp * R1 * Kv / (2 pi N)."""
+    if gain_hz_per_volt <= 0 or resistance <= 0 or ratio <= 0 or crossover_hz <= 0 or unit_amp <= 0:
+        raise MeasureError("loop gain inputs must be positive")
+    current = 2 * math.pi * ratio * crossover_hz / (resistance * gain_hz_per_volt)
+    return min(codes, key=lambda code: abs(code * unit_amp - current))
+
+
+def nearest_band(frequencies, target):
+    """Band code whose frequency lies nearest the target."""
+    if not frequencies:
+        raise MeasureError("no band frequencies")
+    for code, value in frequencies.items():
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"band {code} has no valid frequency")
+    return min(frequencies, key=lambda code: abs(frequencies[code] - target))
+
+
+def interpolate(points, target):
+    """x where the piecewise-linear curve through (x, y) points reaches y = target.
+
+    The points must rise in y; a target outside their span is extrapolated from
+    the nearest segment.
+    """
+    if len(points) < 2:
+        raise MeasureError("fewer than two points")
+    points = sorted(points)
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if not y1 > y0:
+            raise MeasureError("curve does not rise")
+    segment = 0
+    while segment < len(points) - 2 and target > points[segment + 1][1]:
+        segment += 1
+    (x0, y0), (x1, y1) = points[segment], points[segment + 1]
+    return x0 + (target - y0) * (x1 - x0) / (y1 - y0)
+
+
+def quadratic(points):
+    """(y0, k1, k2, x0) of the parabola y = y0 + k1 (x - x0) + k2 (x - x0)^2 through three points, x0 the middle one."""
+    if len(points) != 3:
+        raise MeasureError("a parabola needs exactly three points")
+    (xa, ya), (xb, yb), (xc, yc) = sorted(points)
+    if not (xa < xb < xc):
+        raise MeasureError("points share an abscissa")
+    slope_left = (yb - ya) / (xb - xa)
+    slope_right = (yc - yb) / (xc - xb)
+    k2 = (slope_right - slope_left) / (xc - xa)
+    k1 = slope_left + k2 * (xb - xa)
+    return yb, k1, k2, xb
+
+
+def value_at(time, value, instant):
+    """value at instant, linearly interpolated; instant must lie inside the trace."""
+    _check_trace(time, value)
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant:.4e} s lies outside the trace")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    share = (instant - time[low]) / (time[high] - time[low])
+    return value[low] + share * (value[high] - value[low])

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Draws doc/lock_transient.png from the phase_error.csv that the loop bench writes."""
+
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def main(source, target, title):
+    with open(source) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        sys.exit(f"{source} holds no cycles")
+    time = [float(row["time_ns"]) for row in rows]
+    error = [float(row["phase_error_ps"]) for row in rows]
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    axis.plot(time, error, marker=".", markersize=2, linewidth=0.8)
+    axis.axhspan(-20, 20, color="0.9", label="+-20 ps")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("phase error (ps)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: lock_transient.py PHASE_ERROR_CSV PNG TITLE")
+    main(*sys.argv[1:])
