@@ -39,23 +39,11 @@ TUNE_SETTLED = 4e-9
 
 # TUNING
 
+TUNE_PROBES = ["tank_p", "tank_n", "xvco.tail_gate"]
+
+
 def tuning_deck(corner, code, vctrl):
-    return decks.head(f"tuning, band {code} at vctrl {vctrl} V", corner) + decks.supplies(corner) + f"""vctrl vctrl 0 {vctrl}
-""" + decks.oscillator(code) + f"""
-.ic v(tank_p)={corner['vdd_osc'] + 0.1} v(tank_n)={corner['vdd_osc'] - 0.1}
-.save v(tank_p) v(tank_n) v(xvco.tail_gate)
-.tran 2p {TUNE_STOP} 0 2p
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-run
-wrdata wave.txt v(tank_p) v(tank_n) v(xvco.tail_gate)
-echo "{spice.DONE}"
-.endc
-.end
-"""
+    return decks.oscillator_run(corner, code, vctrl, TUNE_STOP, TUNE_PROBES, f"tuning, band {code} at vctrl {vctrl} V")
 
 
 def tuned(folder):
@@ -80,10 +68,14 @@ def tune(corner):
     spice.run_all(jobs, WORKERS)
     low, high = (tuned(os.path.join(root, f"gain_{v:.3f}")) for v in points)
     curve = [(points[0],) + low, (VMID,) + at_vmid[band], (points[1],) + high]
-    gain = (high[0] - low[0]) / (2 * SPREAD)
-    if gain <= 0:
-        raise measure.MeasureError(f"band {band}: frequency does not rise with vctrl ({low[0]:.4e} to {high[0]:.4e} Hz)")
     preset = measure.interpolate([(v, f) for v, f, _ in curve], TARGET)
+
+    # the loop runs on the local slope at the preset, which the curvature of
+    # swing-averaged tuning moves well away from the chord
+    middle, slope, bend, centre = measure.quadratic([(v, f) for v, f, _ in curve])
+    gain = slope + 2 * bend * (preset - centre)
+    if gain <= 0:
+        raise measure.MeasureError(f"band {band}: frequency does not rise with vctrl at {preset:.3f} V")
     fit = measure.quadratic([(gate, f) for _, f, gate in curve])
     code = measure.pump_code(gain, R1, RATIO, CROSSOVER, PUMP_UNIT)
     return {"band": band, "code": code, "gain": gain, "preset": preset, "fit": fit, "curve": curve}
@@ -317,7 +309,7 @@ def main():
     tuning = tune(corner)
     print(f"band = {tuning['band']}")
     print(f"pump_code = {tuning['code']}")
-    print(f"gain_mhz_per_v = {tuning['gain'] / 1e6:.2f}")
+    print(f"gain_mhz_per_v = {tuning['gain'] / 1e6:.2f}")  # at the preset
     print(f"vctrl_preset_v = {tuning['preset']:.4f}")
     print(f"pfd_enable_ns = 0")
     print(f"tuning_minutes = {(clock.time() - began) / 60:.2f}")
@@ -331,8 +323,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as problem:
-        print(f"loop bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("loop", main)

@@ -17,24 +17,7 @@ PROBES = ["tank_p", "tank_n", "vbias_var", "xvco.em", "xvco.bp", "xvco.vbase",
 
 
 def deck(corner, code, vctrl):
-    vectors = " ".join(f"v({name})" for name in PROBES)
-    return decks.head(f"vco band {code} at vctrl {vctrl} V", corner) + decks.supplies(corner) + f"""vctrl vctrl 0 {vctrl}
-""" + decks.oscillator(code) + f"""
-* start the tank off balance; every other node starts at its operating point
-.ic v(tank_p)={corner['vdd_osc'] + 0.1} v(tank_n)={corner['vdd_osc'] - 0.1}
-.save {vectors}
-.tran 2p {STOP} 0 2p
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-run
-wrdata wave.txt {vectors}
-echo "{spice.DONE}"
-.endc
-.end
-"""
+    return decks.oscillator_run(corner, code, vctrl, STOP, PROBES, f"vco band {code} at vctrl {vctrl} V")
 
 
 def analyse(folder, corner, code):
@@ -115,8 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as problem:
-        print(f"vco bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("vco", main)

@@ -146,7 +146,7 @@ C {sg13g2_pr/rppd.sym} 2400 800 0 0 {name=RBN0 model=rppd w=0.5u l=40u b=0 m=1 b
 C {devices/lab_pin.sym} 2400 770 0 1 {name=l139 lab=gate_b0}
 C {devices/lab_pin.sym} 2400 830 0 1 {name=l140 lab=drain_n0}
 T {bit 0 drivers: static, so minimum size} 40 680 0 0 0.2 0.2 {}
-T {switch Q near 15 at 10 GHz; Coff 0.57 of the MIM} 940 740 0 0 0.2 0.2 {}
+T {switch Q near 14 at 10 GHz; Coff half the MIM} 940 740 0 0 0.2 0.2 {}
 T {LSB: 29 fF, a 1.2% band step} 1520 740 0 0 0.2 0.2 {}
 T {20 kohm: off-state drain at vdd_osc} 2120 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1140 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -97,4 +97,4 @@ Second review
      - The calibration measures the chord over +-174 mV, but the loop runs on the local slope, up to 26% off near the edge of the window.
      - serious
      - A third count at vmid, a parabola through the three, and the code set from its slope at the target.
-     - The loop bench already fits a parabola through vmid and vmid +-0.1 V. The logic and model cases, with references that lock half a band step from vmid, come with the logic (pending).
+     - The case holds for this oscillator, and more strongly: in the loop bench's tuning runs at ff (band 10) the local gain is 1030 MHz/V at 0.35 V, 650 at vmid and 270 at 0.80 V. The loop bench fits a parabola through vmid and vmid +-0.1 V and sets its pump code from the slope at the preset. The logic and model cases, with references that lock half a band step from vmid, come with the logic (pending).

@@ -1,5 +1,7 @@
 """Deck text shared by the command benches."""
 
+from . import spice
+
 BIAS_PORTS = "ib_cp ib_v2i ib_hbt ib_div5 ib_div25 ib_c2c ib_gate5 ib_gate25 ib_buf5 ib_buf25 vmid vcm vbias_var"
 
 
@@ -34,4 +36,26 @@ xvco itail_ref band3 band2 band1 band0 vbias_var tank_p tank_n vdd vdd_osc 0 vco
 xcoil tank_p tank_n vdd_osc coil
 xdiv2_hbt tank_p tank_n vcm ib_hbt o5_p o5_n vdd_osc 0 div2_hbt
 xdiv5 o5_p o5_n ib_div5 o25_p o25_n vdd 0 div2_cml
+"""
+
+
+def oscillator_run(corner, code, vctrl, stop, probes, title):
+    """The oscillator with its load at a fixed vctrl, writing the probes to wave.txt."""
+    vectors = " ".join(f"v({name})" for name in probes)
+    return head(title, corner) + supplies(corner) + f"""vctrl vctrl 0 {vctrl}
+""" + oscillator(code) + f"""
+* start the tank off balance; every other node starts at its operating point
+.ic v(tank_p)={corner['vdd_osc'] + 0.1} v(tank_n)={corner['vdd_osc'] - 0.1}
+.save {vectors}
+.tran 2p {stop} 0 2p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata wave.txt {vectors}
+echo "{spice.DONE}"
+.endc
+.end
 """

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 
 DONE = "deck finished"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -98,3 +99,14 @@ def read_table(path, names):
     if len(columns[0]) < 2:
         raise SimulationError(f"{path} holds fewer than two rows")
     return columns
+
+
+def bench(name, function):
+    """Runs a command bench's main function; a failed run or measure exits non-zero."""
+    from . import measure
+
+    try:
+        function()
+    except (SimulationError, measure.MeasureError) as problem:
+        print(f"{name} bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
