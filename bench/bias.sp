@@ -11,7 +11,7 @@ x1 ib_cp ib_v2i ib_hbt ib_div5 ib_div25 ib_c2c ib_gate5 ib_gate25 ib_buf5 ib_buf
 * CONSUMER DIODES
 .subckt consumer in vss
 vmeter in diode 0
-xdiode diode diode vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+xdiode diode diode vss vss sg13_lv_nmos w=2u l=1u ng=1
 .ends
 xcp ib_cp 0 consumer
 xv2i ib_v2i 0 consumer
@@ -25,9 +25,9 @@ xbuf5 ib_buf5 0 consumer
 xbuf25 ib_buf25 0 consumer
 
 * GATE LOADS
-xmid_load 0 vmid 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xcm_load 0 vcm 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xvar_load vdd_osc vbias_var vdd_osc vdd_osc sg13_hv_pmos w=40u l=0.45u ng=8 m=1
+xmid_load 0 vmid 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xcm_load 0 vcm 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xvar_load vdd_osc vbias_var vdd_osc vdd_osc sg13_hv_pmos w=40u l=0.45u ng=8
 
 .control
 set num_threads=1

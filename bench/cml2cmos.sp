@@ -9,9 +9,9 @@ vload vload 0 {vdd}
 
 * BIAS, 20 uA per cell through PMOS mirror outputs
 iref pref 0 20u
-xmpref pref pref vload vload sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmp1 ib1 pref vload vload sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmp2 ib2 pref vload vload sg13_lv_pmos w=4u l=1u ng=1 m=1
+xmpref pref pref vload vload sg13_lv_pmos w=4u l=1u ng=1
+xmp1 ib1 pref vload vload sg13_lv_pmos w=4u l=1u ng=1
+xmp2 ib2 pref vload vload sg13_lv_pmos w=4u l=1u ng=1
 
 * CLOCK SOURCE, 50 ohm a side
 va sa 0 sin({vcm} {amp} {fin})

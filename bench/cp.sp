@@ -15,8 +15,8 @@ vdd vdd 0 {vdd}
 * BIAS STAND-IN
 * 20 uA reference mirrored from vdd, as the bias block delivers it
 iref bias_ref 0 20u
-xbias_diode bias_ref bias_ref vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
-xbias_out ibias bias_ref vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1
+xbias_diode bias_ref bias_ref vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xbias_out ibias bias_ref vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 vmid_ref vmid_src 0 0.575
 rmid vmid_src vmid 10k
 
@@ -57,7 +57,7 @@ rsense sense out 10
 xlpf out vc1 0 lpf
 
 * v2i input gate estimate and wire
-xv2i_gate 0 out 0 0 sg13_lv_nmos w=10u l=1u ng=2 m=1
+xv2i_gate 0 out 0 0 sg13_lv_nmos w=10u l=1u ng=2
 xout_wire out 0 cparasitic C=20f
 
 * OUT HOLD

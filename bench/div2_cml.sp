@@ -10,12 +10,12 @@ vload vload 0 {vdd}
 
 * BIAS, 20 uA per cell through PMOS mirror outputs
 iref pref 0 20u
-xmpref pref pref vload vload sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmp1 ib1 pref vload vload sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmp2 ib2 pref vload vload sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmp3 ib3 pref vload vload sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmp4 ib4 pref vload vload sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmp5 ib5 pref vload vload sg13_lv_pmos w=4u l=1u ng=1 m=1
+xmpref pref pref vload vload sg13_lv_pmos w=4u l=1u ng=1
+xmp1 ib1 pref vload vload sg13_lv_pmos w=4u l=1u ng=1
+xmp2 ib2 pref vload vload sg13_lv_pmos w=4u l=1u ng=1
+xmp3 ib3 pref vload vload sg13_lv_pmos w=4u l=1u ng=1
+xmp4 ib4 pref vload vload sg13_lv_pmos w=4u l=1u ng=1
+xmp5 ib5 pref vload vload sg13_lv_pmos w=4u l=1u ng=1
 
 * CLOCK SOURCES, 50 ohm a side
 va1 sa1 0 sin({vcm} {amp} {fin})
@@ -30,10 +30,10 @@ rb3 sb3 in3n 50
 * DIVIDER 1 AND ITS LOAD: DIVIDER 2, OUTGATE CLOCK PAIR, WIRE
 x1 in1p in1n ib1 o1p o1n vdd1 0 div2_cml
 x2 o1p o1n ib2 o2p o2n vdd2 0 div2_cml
-xmgp1 0 o1p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xmgp2 0 o1p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xmgn1 0 o1n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xmgn2 0 o1n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xmgp1 0 o1p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xmgp2 0 o1p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xmgn1 0 o1n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xmgn2 0 o1n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xcw1p o1p 0 cparasitic C=20f
 xcw1n o1n 0 cparasitic C=20f
 x4 o2p o2n ib4 c2 vload 0 cml2cmos

@@ -11,8 +11,8 @@ vss vss 0 0
 
 * BIAS BLOCK OUTPUT
 iref ref_gate 0 20u
-xmref ref_gate ref_gate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-xmout ibias ref_gate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+xmref ref_gate ref_gate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmout ibias ref_gate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
 * vcm from the bias block, 1 kohm source
 vcm vcm_src 0 {vdd-0.2}
@@ -28,10 +28,10 @@ x1 tank_p tank_n vcm ibias o5_p o5_n vdd_osc vss div2_hbt
 
 * LOAD
 * div2_cml #1 and 5 GHz outgate input gates, plus route
-xgate1 vss o5_p vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xgate2 vss o5_p vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xgate3 vss o5_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xgate4 vss o5_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xgate1 vss o5_p vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xgate2 vss o5_p vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xgate3 vss o5_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xgate4 vss o5_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xwire_p o5_p vss cparasitic C=20f
 xwire_n o5_n vss cparasitic C=20f
 

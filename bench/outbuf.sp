@@ -8,10 +8,10 @@ vgate vdd vdd_g 0
 vbuf vdd vdd_b 0
 
 * BIAS MIRROR ESTIMATE
-XMpref pref pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-XRpref pref vss vss rppd w=0.5e-6 l=50e-6 m=1 b=0
-XMpg ib_g pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-XMpb ib_b pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+XMpref pref pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XRpref pref vss vss rppd w=0.5e-6 l=50e-6 b=0
+XMpg ib_g pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMpb ib_b pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * 5 GHZ CLOCK
 vck5p src5p 0 sin({vdd-0.2} 0.2 5g 0 0 0)

@@ -15,12 +15,12 @@ vbuf5 vdd vdd_b5 0
 vbuf25 vdd vdd_b25 0
 
 * BIAS MIRROR ESTIMATE
-XMpref pref pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-XRpref pref vss vss rppd w=0.5e-6 l=50e-6 m=1 b=0
-XMpg5 ib_g5 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-XMpb5 ib_b5 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-XMpg25 ib_g25 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-XMpb25 ib_b25 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+XMpref pref pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XRpref pref vss vss rppd w=0.5e-6 l=50e-6 b=0
+XMpg5 ib_g5 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMpb5 ib_b5 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMpg25 ib_g25 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMpb25 ib_b25 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * 5 GHZ CLOCK
 * AC-coupled divider output: vdd-0.2 V common mode, 0.2 V peak a side

@@ -29,10 +29,10 @@ x1 ref_int fdiv enable up up_b dn dn_b vdd vss pfd
 
 * PUMP SWITCH LOADS
 * four w=2u gates per output as one four-finger device, plus wire
-xload_up vss up vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xload_up_b vss up_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xload_dn vss dn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xload_dn_b vss dn_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+xload_up vss up vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xload_up_b vss up_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xload_dn vss dn vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xload_dn_b vss dn_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xwire_up up vss cparasitic C=10f
 xwire_up_b up_b vss cparasitic C=10f
 xwire_dn dn vss cparasitic C=10f

@@ -18,7 +18,7 @@ x1 vctrl ib_v2i itail_ref vdd_v2i 0 v2i
 
 * VCO TAIL DIODE
 vload itail_ref tail 0
-xload tail tail 0 0 sg13_lv_nmos w=20u l=0.5u ng=2 m=1
+xload tail tail 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
 
 .control
 set num_threads=1

@@ -65,16 +65,19 @@ The whole deck of schematic transistors, run for 0.8 us at a 2 ps maximum step, 
    * - run
      - 20 ns took
      - 0.8 us projected
-   * - loop_slice bench at tt
+   * - loop_slice bench at tt, first run
      - 5.6 min
      - 225 min
    * - loop_slice bench at ss
      - 5.3 min
      - 213 min
+   * - loop_slice bench at tt, second run
+     - 4.2 min
+     - 167 min
 
-These slices ran with two or three other ngspice runs on the machine. Nearly all the time goes into evaluating about 500 PSP transistors at every time step, so the kit's flip-flops, the pump's code logic and the bank drivers cost as much as the oscillator does. The loop bench therefore uses the two-run form at every corner. The settling run keeps the reference buffer, PFD, pump, filter, V2I and bias as schematic transistors and replaces the oscillator and dividers with spice/osc_model.spice. That model loads the V2I with the oscillator's own tail diode and gate filter, and its frequency follows a parabola fitted to three transistor runs of the oscillator, V2I and bias at the same corner. The check run is ten reference cycles of the whole schematic deck, started from the settled control voltage with the reference 100 ps late; it counts the oscillator cycles in every fdiv period and checks that the pump moves C1 against the phase error. `make loop CORNER=tt` runs the whole deck for 0.8 us.
+These slices ran with one to three other ngspice runs on the machine, which is why the two tt slices differ. Nearly all the time goes into evaluating about 500 PSP transistors at every time step, so the kit's flip-flops, the pump's code logic and the bank drivers cost as much as the oscillator does. The loop bench therefore uses the two-run form at every corner. The settling run keeps the reference buffer, PFD, pump, filter, V2I and bias as schematic transistors and replaces the oscillator and dividers with spice/osc_model.spice. That model loads the V2I with the oscillator's own tail diode and gate filter, and its frequency follows a parabola fitted to three transistor runs of the oscillator, V2I and bias at the same corner. The check run is ten reference cycles of the whole schematic deck, started from the settled control voltage with the reference 100 ps late; it counts the oscillator cycles in every fdiv period and checks that the pump moves C1 against the phase error. `make loop CORNER=tt` runs the whole deck for 0.8 us.
 
-Results of the loop bench (signoff sim, one corner at a time; schematics and, in the settling run, the fitted model):
+Results of the loop bench, from `signoff run signoff/metlc.toml` (.ci/run in a clean clone, all three corners at once; schematics and, in the settling run, the fitted model):
 
 .. list-table::
    :header-rows: 1
@@ -85,14 +88,14 @@ Results of the loop bench (signoff sim, one corner at a time; schematics and, in
      - ff
      - run
    * - band, pump code
-     - 7, 13
-     - 5, 19
-     - 10, 13
+     - 7, 12
+     - 5, 17
+     - 10, 12
      - tuning runs (schematic oscillator, V2I and bias)
-   * - gain at vmid
-     - 646 MHz/V
-     - 455 MHz/V
-     - 652 MHz/V
+   * - local gain at the preset
+     - 713 MHz/V
+     - 497 MHz/V
+     - 718 MHz/V
      - tuning runs
    * - preset vctrl
      - 0.507 V
@@ -105,14 +108,14 @@ Results of the loop bench (signoff sim, one corner at a time; schematics and, in
      - 560 ps
      - settling run
    * - phase error, last 32 cycles
-     - 8.8 ps
-     - 49.9 ps
-     - 0.3 ps
+     - 9.3 ps
+     - 57.8 ps
+     - 0.8 ps
      - settling run
    * - mean phase error, last 32 cycles
-     - -7.6 ps
-     - -46.3 ps
-     - 0.2 ps
+     - -8.0 ps
+     - -52.7 ps
+     - 0.8 ps
      - settling run
    * - oscillator cycles in each of 10 fdiv periods
      - 32
@@ -120,14 +123,14 @@ Results of the loop bench (signoff sim, one corner at a time; schematics and, in
      - 32
      - check run (schematic)
    * - phase error at the check run's first and last edge
-     - 222, 12 ps
-     - 241, 106 ps
-     - 209, -28 ps
+     - 222, 21 ps
+     - 241, 116 ps
+     - 209, -17 ps
      - check run (schematic)
    * - change of vc1 over the check run
-     - not measured in that run
-     - -10.8 mV
-     - -13.5 mV
+     - -11.7 mV
+     - -10.1 mV
+     - -12.9 mV
      - check run (schematic)
    * - power, both supplies
      - 28.3 mW
@@ -135,12 +138,12 @@ Results of the loop bench (signoff sim, one corner at a time; schematics and, in
      - 31.9 mW
      - check run (schematic)
    * - bench time
-     - 43 min
+     - 33 min
      - 34 min
      - 34 min
-     - whole bench, with other runs on the machine
+     - whole bench, three corners at once
 
-At ss the settling run has not settled at 0.8 us. A fit to its last 350 ns gives a time constant near 200 ns and a static offset near -32 ps, with the loop at 0.71 V and 125 C; the cause is not found yet.
+At ss the phase error settles to a static offset near -50 ps, with the loop at 0.71 V and 125 C. It grows as the pump current falls (49.9 ps at code 19 in an earlier run, 57.8 ps at code 17), so a fixed charge of about 2.5 fC a cycle is out of balance. The pump's leakage into out and vc1 at that point is 0.25 nA and 15 pA (a DC run of cp at ss), which is far too small; the switches' charge injection at the top of the window is the next suspect.
 
 The lock transient of the settling run at tt is in lock_transient.png, drawn by plots/lock_transient.py from the phase_error.csv that the loop bench writes.
 
@@ -246,6 +249,8 @@ Block benches at tt (signoff sim), schematics. More corners are in the failure n
 
 Known shortfalls
 ----------------
+
+- At ss the loop settles on a static phase offset near -50 ps (lock_corners, open), and the bands overlap by only 8.4% of a step (band_overlap, open).
 
 - The 5 GHz output swing is 0.19 V single-ended, about half of what the buffer was sized for, because the gate cannot drive the buffer's large input pair. At ss the 5 GHz gate's shortest pulse falls to 74% of a half period.
 - The PFD's pulse in lock is 171 ps rather than 150 ps, set by the kit flip-flop's clock-to-Q and reset-to-Q delays.

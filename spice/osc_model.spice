@@ -6,10 +6,10 @@
 .subckt osc_model itail_ref fdiv vdd vss f0=10e9 v0=0.5 k1=1e9 k2=0 fnom=10e9 phase0=0 edge=50p
 
 * TAIL REFERENCE, as in the vco
-xmd itail_ref itail_ref vss vss sg13_lv_nmos w=20u l=0.5u ng=2 m=1
-xrg itail_ref tail_gate vss rppd w=1u l=5u b=0 m=1
-xcg tail_gate vss cap_cmim w=30u l=30u m=1
-xmt vdd tail_gate vss vss sg13_lv_nmos w=160u l=0.5u ng=16 m=1
+xmd itail_ref itail_ref vss vss sg13_lv_nmos w=20u l=0.5u ng=2
+xrg itail_ref tail_gate vss rppd w=1u l=5u b=0
+xcg tail_gate vss cap_cmim w=30u l=30u
+xmt vdd tail_gate vss vss sg13_lv_nmos w=160u l=0.5u ng=16
 
 * EXCESS PHASE
 bphase vss excess i = (f0 + k1 * (v(tail_gate) - v0) + k2 * (v(tail_gate) - v0) ^ 2 - fnom) / 32

@@ -16,11 +16,11 @@ The oscillator and the HBT divider run from vdd_osc (2.5 V), everything else fro
 
 ## Results
 
-Every figure below comes from schematics (transistor level, with estimated wire loads); nothing is extracted yet. Each names its bench, run and corner. The numbers are those of the runs listed in doc/datasheet.rst.
+Every figure below comes from schematics (transistor level, with estimated wire loads); nothing is extracted yet. Each names its bench, run and corner. The loop and oscillator numbers are from `signoff run signoff/metlc.toml` as .ci/run makes it in a clean clone; doc/datasheet.rst lists every run.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| phase error, last 32 reference cycles | 8.76 ps | at most 20 ps | loop bench at tt, settling run: oscillator and dividers behavioural, fitted to the transistor oscillator at tt; reference buffer, PFD, pump, filter, V2I and bias as schematics |
+| phase error, last 32 reference cycles | 9.26 ps | at most 20 ps | loop bench at tt, settling run: oscillator and dividers behavioural, fitted to the transistor oscillator at tt; reference buffer, PFD, pump, filter, V2I and bias as schematics |
 | starting phase error | 572 ps | at least 300 ps | the same run |
 | oscillator cycles in each fdiv period | 32 in all 10 periods | 32 | loop bench at tt, ten reference cycles of the whole schematic deck from lock |
 | sign of the correction | right | right | the same run |
@@ -28,9 +28,9 @@ Every figure below comes from schematics (transistor level, with estimated wire 
 | oscillator range | 9.04 to 11.20 GHz | 9.60 to 10.08 GHz covered | vco bench at tt, schematic divider as load |
 | smallest band overlap | 72% of a band step | at least 25% | the same run |
 | pump and V2I bias drift, -40 to 125 C | 0.9% | at most 5% | bias bench at tt |
-| phase error at ss and ff, last 32 cycles | 49.9 ps and 0.3 ps | at most 20 ps | loop bench at ss and ff, settling runs; ss is still open |
+| phase error at ss and ff, last 32 cycles | 57.8 ps and 0.8 ps | at most 20 ps | loop bench at ss and ff, settling runs; ss is still open |
 | smallest band overlap at ss and ff | 8.4% and 123% | at least 25% | vco bench at ss and ff; ss is still open |
-| whole schematic loop, 0.8 us | projected 225 min (tt), 213 min (ss) | 30 min a corner | loop_slice bench, 20 ns at tt and ss |
+| whole schematic loop, 0.8 us | projected 167 to 225 min (tt), 213 min (ss) | 30 min a corner | loop_slice bench, 20 ns at tt and ss |
 
 The whole schematic deck takes far over 30 minutes a corner, so the loop bench uses the two-run form: the settling run with a behavioural oscillator and dividers fitted at the corner, and ten reference cycles of the whole deck from lock. `make loop` runs the whole deck for 0.8 us. The rows still open, and every part not built yet, are listed in signoff/pending.
 
@@ -47,7 +47,7 @@ make loop CORNER=tt     # netlists from the schematics, then the whole closed lo
 make test               # the tests of the measurement code and the set-up
 ```
 
-`make loop` also takes a temperature and a supply as a share of nominal, as in `make loop CORNER=ss TEMP=125 SUPPLY=0.95`. The whole deck takes about four hours a corner on one core. `.ci/run` is what CI runs: it installs what it needs, rebuilds every netlist and checks it against the committed one, runs `make test` and then `signoff run` on each configuration in signoff/.
+`make loop` also takes a temperature and a supply as a share of nominal, as in `make loop CORNER=ss TEMP=125 SUPPLY=0.95`. The whole deck takes three to four hours a corner on one core. `.ci/run` is what CI runs: it installs what it needs, rebuilds every netlist and checks it against the committed one, runs `make test` and then `signoff run` on each configuration in signoff/.
 
 ## Repository
 
