@@ -32,7 +32,6 @@ CHECK_CYCLES = 10
 LOCK_CYCLES = 32
 SETTLE_STOP = 0.8e-6
 REFERENCE_START = 2e-9
-WORKERS = 4
 TUNE_STOP = 8e-9
 TUNE_SETTLED = 4e-9
 
@@ -59,13 +58,13 @@ def tune(corner):
     """Band nearest the target at vmid, its gain, the preset vctrl and the fitted curve."""
     root = os.path.join(corner["folder"], "tuning")
     jobs = [(tuning_deck(corner, code, VMID), os.path.join(root, f"band{code:02d}"), "tune") for code in range(16)]
-    spice.run_all(jobs, WORKERS)
+    spice.run_all(jobs, spice.workers())
     at_vmid = {code: tuned(os.path.join(root, f"band{code:02d}")) for code in range(16)}
     band = measure.nearest_band({code: value[0] for code, value in at_vmid.items()}, TARGET)
 
     points = [VMID - SPREAD, VMID + SPREAD]
     jobs = [(tuning_deck(corner, band, v), os.path.join(root, f"gain_{v:.3f}"), "tune") for v in points]
-    spice.run_all(jobs, WORKERS)
+    spice.run_all(jobs, spice.workers())
     low, high = (tuned(os.path.join(root, f"gain_{v:.3f}")) for v in points)
     curve = [(points[0],) + low, (VMID,) + at_vmid[band], (points[1],) + high]
     preset = measure.interpolate([(v, f) for v, f, _ in curve], TARGET)

@@ -11,7 +11,6 @@ from metlc import decks, measure, spice
 WINDOW = (0.35, 0.80)
 STOP = 10e-9
 SETTLED = 5e-9
-WORKERS = 4
 PROBES = ["tank_p", "tank_n", "vbias_var", "xvco.em", "xvco.bp", "xvco.vbase",
           "xvco.gate0", "xvco.gate1", "xvco.gate2", "xvco.gate3"]
 
@@ -64,7 +63,7 @@ def main():
             folder = os.path.join(corner["folder"], f"band{code:02d}_{vctrl:.2f}")
             jobs.append((deck(corner, code, vctrl), folder, "vco"))
             keys.append((code, vctrl, folder))
-    spice.run_all(jobs, WORKERS)
+    spice.run_all(jobs, spice.workers())
 
     results = {}
     for code, vctrl, folder in keys:

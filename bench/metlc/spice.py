@@ -61,6 +61,22 @@ def run(deck, folder, name="run"):
     return log
 
 
+def workers():
+    """ngspice runs a bench may start at once.
+
+    signoff already runs benches and corners side by side, one job a core, so a
+    bench runs its own decks one at a time unless METLC_WORKERS says otherwise.
+    """
+    text = os.environ.get("METLC_WORKERS", "1")
+    try:
+        count = int(text)
+    except ValueError:
+        raise SimulationError(f"METLC_WORKERS={text!r} is not a whole number")
+    if count < 1:
+        raise SimulationError(f"METLC_WORKERS={count} must be at least 1")
+    return min(count, os.cpu_count() or 1)
+
+
 def run_all(jobs, workers):
     """Runs (deck, folder, name) jobs, at most workers at a time, in order of the list."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
