@@ -28,7 +28,7 @@ dc vin 0.30 0.85 0.005
 let iout = i(vload)
 let slope = deriv(iout)
 let idd = i(vsense)
-let gm = 0.6944e-3
+let gm = 0.3602e-3
 let i035 = -1
 let i0575 = -1
 let i080 = -1

@@ -213,35 +213,20 @@ C {sg13g2_pr/cap_cmim.sym} 1800 1850 0 0 {name=C2 w=26e-6 l=26e-6 m=1 model=cap_
 C {devices/lab_pin.sym} 1800 1820 0 1 {name=l133 lab=vmid}
 C {devices/lab_pin.sym} 1800 1880 0 1 {name=l134 lab=vss}
 T {1 pF} 1760 1765 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=M27 w=20u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2330 0 1 {name=l135 lab=hv_gate}
-C {devices/lab_pin.sym} -20 2300 0 0 {name=l136 lab=pbias}
-C {devices/lab_pin.sym} 20 2270 0 1 {name=l137 lab=vdd}
-C {devices/lab_pin.sym} 20 2300 0 1 {name=l138 lab=vdd}
-T {matches M3: 10 uA} -40 2215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=M28 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2570 0 1 {name=l139 lab=hv_gate}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l140 lab=hv_gate}
-C {devices/lab_pin.sym} 20 2630 0 1 {name=l141 lab=vss}
-C {devices/lab_pin.sym} 20 2600 0 1 {name=l142 lab=vss}
-T {Vgs 0.75 V, M27 keeps 0.45 V} -40 2515 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 2600 0 0 {name=M29 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 470 2570 0 1 {name=l143 lab=replica}
-C {devices/lab_pin.sym} 430 2600 0 0 {name=l144 lab=hv_gate}
-C {devices/lab_pin.sym} 470 2630 0 1 {name=l145 lab=vss}
-C {devices/lab_pin.sym} 470 2600 0 1 {name=l146 lab=vss}
-T {matches M28} 410 2515 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 450 2300 0 0 {name=M30 w=19.8u l=0.45u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 470 2330 0 1 {name=l147 lab=replica}
-C {devices/lab_pin.sym} 430 2300 0 0 {name=l148 lab=replica}
-C {devices/lab_pin.sym} 470 2270 0 1 {name=l149 lab=vdd_osc}
-C {devices/lab_pin.sym} 470 2300 0 1 {name=l150 lab=vdd_osc}
-T {W: Vsg 0.70 V at 10 uA} 410 2215 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 2300 0 0 {name=R6 w=0.5e-6 l=45e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
-C {devices/lab_pin.sym} 900 2270 0 1 {name=l151 lab=replica}
-C {devices/lab_pin.sym} 900 2330 0 1 {name=l152 lab=vbias_var}
-T {23 kohm} 860 2215 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 2400 0 0 {name=C3 w=37e-6 l=37e-6 m=1 model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 1350 2370 0 1 {name=l153 lab=vbias_var}
-C {devices/lab_pin.sym} 1350 2430 0 1 {name=l154 lab=vss}
-T {2 pF} 1310 2315 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=M30 w=198u l=0.45u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=l147 lab=vbias_var}
+C {devices/lab_pin.sym} -20 2300 0 0 {name=l148 lab=vbias_var}
+C {devices/lab_pin.sym} 20 2270 0 1 {name=l149 lab=vdd_osc}
+C {devices/lab_pin.sym} 20 2300 0 1 {name=l150 lab=vdd_osc}
+T {replica of the varactor rows: Vsg 0.70 V at 110 uA, 0.7 kohm} -40 2215 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 450 2300 0 0 {name=R6 w=1e-6 l=63e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 450 2270 0 1 {name=l151 lab=vbias_var}
+C {devices/lab_pin.sym} 450 2330 0 1 {name=l152 lab=vss}
+T {16 kohm: 110 uA} 410 2215 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 2300 0 0 {name=C3 w=37e-6 l=37e-6 m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 900 2270 0 1 {name=l153 lab=vbias_var}
+C {devices/lab_pin.sym} 900 2330 0 1 {name=l154 lab=vss}
+T {2 pF} 860 2215 0 0 0.2 0.2 {}
+T {The varactors move the charge on vbias_var with the swing, and the frequency moves about 6 GHz/V with vbias_var,} -50 2450 0 0 0.2 0.2 {}
+T {so the node is held by the replica's 0.7 kohm (about 2 ns with C3 and the varactor gates) and not filtered by a high-value resistor.} -50 2480 0 0 0.2 0.2 {}
+T {The replica's current comes from R6 and not from a mirror of the beta multiplier, whose flicker noise would reach vbias_var.} -50 2510 0 0 0.2 0.2 {}
