@@ -42,3 +42,23 @@ test: check-env
 
 clean:
 	rm -rf build
+
+# block fits at the corner through the model bench, then the logic bench's assertions on them
+.PHONY: model
+model: netlists
+	signoff sim $(or $(MODEL_CONFIG),signoff/metlc.toml) model --corner $(CORNER) --out build/model/make_$(CORNER)
+	@run=build/model/make_$(CORNER)/spec/model/$(CORNER); \
+	  fit=$$(ls $$run/fit.args $$run/model/fit.args 2>/dev/null | head -n 1); \
+	  test -s "$$fit" || { echo "error: the model bench wrote no fit.args under $$run" >&2; exit 1; }; \
+	  { echo "# written by make model from $$(dirname $$fit) (bench model, corner $(CORNER))"; cat $$fit; } > model/fit_$(CORNER).args; \
+	  echo "wrote model/fit_$(CORNER).args"
+	@log=build/model/make_$(CORNER)/logic.txt; \
+	  $(PYTHON) bench/logic.py --args model/fit_$(CORNER).args --folder build/model/make_$(CORNER)/logic | tee $$log; \
+	  test $${PIPESTATUS[0]} -eq 0 && tail -n 1 $$log | grep -qx 'failures = 0' || \
+	  { echo "error: the logic bench fails on model/fit_$(CORNER).args" >&2; exit 1; }
+
+# each block bench once at ss -40 C, ff 125 C at 0.95 supply and tt with both passive extremes
+# (KEEP=1 reads back the runs that finished earlier)
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) bench/crossings.py $(if $(KEEP),--keep)
