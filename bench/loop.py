@@ -1,19 +1,16 @@
 #!/usr/bin/env python3
-"""loop bench: the PLL from a preset band and pump code with a phase error.
-
-The whole transistor deck runs 0.8 us with --full (--stop for a timed slice).
-By default, since that takes over 30 minutes a corner, two runs serve in its
-place: a settling run with the oscillator and dividers behavioural, fitted to
-the tuning runs at this corner, and ten reference cycles of the whole transistor
-deck started in lock, which show the count and the sign of the correction.
-"""
-
 import argparse
+import math
 import os
+import re
+import resource
+import subprocess
 import sys
 import time as clock
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
 
 from metlc import decks, measure, spice
 
@@ -21,28 +18,95 @@ REFERENCE = 312.5e6
 PERIOD = 1 / REFERENCE
 RATIO = 32
 TARGET = RATIO * REFERENCE
-R1 = 14.5e3
-CROSSOVER = 2.5e6
-PUMP_UNIT = 4e-6
-VMID = 0.575
-SPREAD = 0.1
-START_OFFSET = 450e-12
-CHECK_OFFSET = 100e-12
-CHECK_CYCLES = 10
+LABEL = "312p5"
 LOCK_CYCLES = 32
-SETTLE_STOP = 0.8e-6
-REFERENCE_START = 2e-9
-TUNE_STOP = 8e-9
-TUNE_SETTLED = 4e-9
+FIT_CYCLES = 96
+CHECK_CYCLES = 10
+FULL_LOOP = 0.8e-6  # closed-loop time of the whole deck's run after the enable
+VMID = 0.575
+SLICE_BAND = 8
+SLICE_CODE = 16
+
+# first reference edge; the reference buffer's divider is started so that clk_ctrl rises on it
+REFERENCE_START = 0.5e-9
+REFERENCE_EDGE = 100e-12
+
+# fdiv leads at the first compared pair by these, so the enable, which follows a clk_ctrl
+# edge by under a nanosecond, comes before both edges of that pair
+SETTLE_START_ERROR = 400e-12
+CHECK_START_ERROR = 175e-12
+FULL_START_ERROR = 400e-12
+PROBE_MARGIN = 20e-12
+
+# a settled run has under this much transient left at the start of its lock window
+SETTLED = 2e-12
+MODEL_BAND = 1e-12
+MODEL_STOP = 2.5e-6
+# the settling run is first read where the model has settled, then every LOCK_CYCLES
+# until it has settled too and the logic holds lock, for at most this long past the
+# first reading
+SETTLE_EXTRA = 0.6e-6
+
+# oscillator settled at the enable
+UNSETTLED_PPM = 1000
+TANK_SETTLED = 5e-4
+TANK_SPAN = 8
+
+# tuning runs, read well after the oscillator has settled from its start
+TUNE_SPREAD = 0.06
+TUNE_STOP = 30e-9
+TUNE_SETTLED = 15e-9
+
+# register writes: (clk_ctrl edge, address, data); edge 1 is the first, and the reset
+# synchroniser releases the registers after edge 2. The band written on edge 3 reaches
+# the bank on edge 4 and settles within about 7 ns, so the preset start can come on edge 5.
+WHOLE_PRESET_EDGE = 5
+WINDOWS = 0x96  # lock windows of 64 cycles, calibration window of 512
+CONTROL = 0x1C  # auto_restart, out5g_en, out2g5_en as after reset
+PRESET_START = 0x02
 
 
-# TUNING
+class LoopError(Exception):
+    """The loop bench's runs do not show what they must."""
+
+
+def cpu_minutes():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+
+
+def report_minutes(name, wall_start, cpu_start):
+    print(f"{name}_minutes = {(clock.time() - wall_start) / 60:.2f}")
+    print(f"{name}_cpu_minutes = {cpu_minutes() - cpu_start:.2f}")
+
+
+# MODEL STAGE
+
+def model_stage(corner, folder):
+    from model import stage
+
+    return stage.run(corner, folder, emit=print)
+
+
+def model_step(corner, result, band, code, vctrl0, vc1_0, phase0, folder, stop):
+    from model import stage
+
+    errors, rows = stage.phase_step(result["args"], band, code, vctrl0, vc1_0, phase0, folder,
+                                    reference=REFERENCE, stop=stop, binary=result["binary"])
+    return errors, rows
+
+
+def model_error(transistor, model):
+    from model import loop
+
+    count = min(len(transistor), len(model))
+    if count < CHECK_CYCLES:
+        raise LoopError(f"only {count} cycles to compare with the model")
+    return loop.model_error_pct(transistor[:count], model[:count])
+
+
+# TUNING OF THE BEHAVIOURAL OSCILLATOR
 
 TUNE_PROBES = ["tank_p", "tank_n", "xvco.tail_gate"]
-
-
-def tuning_deck(corner, code, vctrl):
-    return decks.oscillator_run(corner, code, vctrl, TUNE_STOP, TUNE_PROBES, f"tuning, band {code} at vctrl {vctrl} V")
 
 
 def tuned(folder):
@@ -54,75 +118,209 @@ def tuned(folder):
     return measure.frequency(time, differential, start=TUNE_SETTLED), sum(settled) / len(settled)
 
 
-def tune(corner):
-    """Band nearest the target at vmid, its gain, the preset vctrl and the fitted curve."""
+def tune(corner, band, vlock):
+    """Parabola of frequency against tail gate voltage through three runs bracketing vlock."""
+    decks.check_copies(corner, decks.TAIL_COPIES + decks.DIVIDER_COPIES)
     root = os.path.join(corner["folder"], "tuning")
-    jobs = [(tuning_deck(corner, code, VMID), os.path.join(root, f"band{code:02d}"), "tune") for code in range(16)]
+    points = [vlock - TUNE_SPREAD, vlock, vlock + TUNE_SPREAD]
+    jobs = []
+    for v in points:
+        title = f"tuning, band {band} at vctrl {v:.4f} V"
+        deck = decks.oscillator_run(corner, band, v, TUNE_STOP, TUNE_PROBES, title)
+        jobs.append((deck, os.path.join(root, f"v{v:.4f}"), "tune"))
     spice.run_all(jobs, spice.workers())
-    at_vmid = {code: tuned(os.path.join(root, f"band{code:02d}")) for code in range(16)}
-    band = measure.nearest_band({code: value[0] for code, value in at_vmid.items()}, TARGET)
-
-    points = [VMID - SPREAD, VMID + SPREAD]
-    jobs = [(tuning_deck(corner, band, v), os.path.join(root, f"gain_{v:.3f}"), "tune") for v in points]
-    spice.run_all(jobs, spice.workers())
-    low, high = (tuned(os.path.join(root, f"gain_{v:.3f}")) for v in points)
-    curve = [(points[0],) + low, (VMID,) + at_vmid[band], (points[1],) + high]
+    curve = [(v,) + tuned(folder) for v, (_, folder, _) in zip(points, jobs)]
+    frequencies = [f for _, f, _ in curve]
+    if not frequencies[0] < TARGET < frequencies[-1]:
+        raise LoopError(f"band {band}: {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz over "
+                        f"{points[0]:.3f} to {points[-1]:.3f} V does not bracket the target")
     preset = measure.interpolate([(v, f) for v, f, _ in curve], TARGET)
-
-    # the loop runs on the local slope at the preset, which the curvature of
-    # swing-averaged tuning moves well away from the chord
-    middle, slope, bend, centre = measure.quadratic([(v, f) for v, f, _ in curve])
-    gain = slope + 2 * bend * (preset - centre)
-    if gain <= 0:
-        raise measure.MeasureError(f"band {band}: frequency does not rise with vctrl at {preset:.3f} V")
     fit = measure.quadratic([(gate, f) for _, f, gate in curve])
-    code = measure.pump_code(gain, R1, RATIO, CROSSOVER, PUMP_UNIT)
-    return {"band": band, "code": code, "gain": gain, "preset": preset, "fit": fit, "curve": curve}
+    for v, f, gate in curve:
+        print(f"tuning_{v * 1000:.0f}mv_ghz = {f / 1e9:.5f}")
+    return {"preset": preset, "fit": fit, "curve": curve}
 
 
-# DECKS
+# DECK PIECES
 
-def bits(name, value, width):
-    return "".join(f"v{name}{bit} {name}{bit} 0 {{{'vdd' if value >> bit & 1 else 0}}}\n" for bit in range(width))
-
-
-def reference(corner, delay):
+def reference_source(corner):
+    width = PERIOD / 2 - REFERENCE_EDGE
     return f"""* REFERENCE: 50 ohm source, 100 ps edges
-vref ref_source 0 pulse(0 {corner['vdd']} {delay} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
+vref ref_source 0 pulse(0 {corner['vdd']} {REFERENCE_START} {REFERENCE_EDGE} {REFERENCE_EDGE} {width} {PERIOD})
 rref ref_source ref 50
 """
 
 
-def run_control(vectors, stop, step_limit, name):
-    saved = " ".join(vectors)
-    return f""".save {saved}
-.tran 1p {stop} 0 {step_limit}
+def edge_time(index):
+    """Nominal time of clk_ctrl rising edge index (1 is the first)."""
+    return REFERENCE_START + REFERENCE_EDGE / 2 + (index - 1) * 4 * PERIOD
+
+
+def port_sources(corner, writes):
+    """rst_n and the register port as 1.2 V signals through 100 ohm, each write held for one clk_ctrl period.
+
+    Every change lies 1.5 reference periods before the edge that samples it, away from
+    any reference rising edge.
+    """
+    vdd = corner["vdd"]
+    edge = 50e-12
+    windows = [(edge_time(index) - 1.5 * PERIOD, edge_time(index) + 2.5 * PERIOD, address, data)
+               for index, address, data in writes]
+    for (_, end, _, _), (start, _, _, _) in zip(windows, windows[1:]):
+        if start < end - 1e-15:
+            raise LoopError("register writes overlap")
+
+    def pwl(levels):
+        points = [(0.0, levels[0][2])]
+        for start, end, value in levels[1:]:
+            before = points[-1][1]
+            if value != before:
+                points += [(start, before), (start + edge, value)]
+        return " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
+
+    def signal(name, node, bit_of):
+        levels = [(0.0, 0.0, 0)]
+        cursor = 0.0
+        for start, end, address, data in windows:
+            if start > cursor + 1e-15:
+                levels.append((cursor, start, 0))
+            levels.append((start, end, bit_of(address, data)))
+            cursor = end
+        levels.append((cursor, cursor, 0))
+        return f"v{name} {name}_source 0 pwl({pwl(levels)})\nr{name} {name}_source {node} 100\n"
+
+    text = f"""* RESET AND REGISTER PORT
+vrst_n rst_n_source 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 0.3n 0 0.35n {vdd})
+rrst_n rst_n_source rst_n 100
+"""
+    text += signal("reg_we", "reg_we", lambda address, data: 1)
+    for bit in range(3):
+        text += signal(f"reg_addr{bit}", f"reg_addr{bit}", lambda address, data, bit=bit: address >> bit & 1)
+    for bit in range(8):
+        text += signal(f"reg_wdata{bit}", f"reg_wdata{bit}", lambda address, data, bit=bit: data >> bit & 1)
+    return text
+
+
+def preset_writes(band, code, windows=None, preset_edge=None):
+    """Band and pump overrides, optionally the windows, then the preset start.
+
+    The logic drives band 0 from reset and the written band from edge 4, so a run on the
+    schematic oscillator holds the preset start back until the bank has settled.
+    """
+    writes = [(3, 1, 0x10 | band), (4, 2, 0x20 | code)]
+    if windows is not None:
+        writes.append((5, 3, windows))
+    edge = preset_edge or writes[-1][0] + 1
+    if edge <= writes[-1][0]:
+        raise LoopError(f"the preset start cannot come on edge {edge}, before the other writes")
+    writes.append((edge, 0, CONTROL | PRESET_START))
+    return writes
+
+
+def control_section(vectors):
+    """Saved vectors and run settings; the bench drives the transient through a Session."""
+    return f""".save {' '.join(vectors)}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-run
-rusage time
-wrdata {name}.txt {saved}
-echo "{spice.DONE}"
 .endc
 .end
 """
 
 
-def whole_deck(corner, band, code, preset, reference_delay, stop, vectors):
-    return decks.head("metlc closed loop on transistors", corner) + f"""
-.include "{corner['root']}/spice/pll_core.spice"
-.include "{corner['root']}/spice/sampler.spice"
-""" + decks.supplies(corner) + reference(corner, reference_delay) + """
-* PRESET CODES AND ENABLES, HELD BY THE LOGIC
-""" + bits("icp", code, 5) + bits("band", band, 4) + bits("force", 0, 2) + """venable enable 0 {vdd}
-ven5 out5g_en 0 {vdd}
-ven25 out2g5_en 0 {vdd}
+def shift_plan(probe, fdiv_last, reference_last, error):
+    """Reference delay moves that make the reference edges follow fdiv's by error.
 
-xcore ref enable force1 force0 icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 out5g_en out2g5_en
-+ out5g_p out5g_n out2g5_p out2g5_n clk_ctrl fdiv q1 q0 vdd vdd_osc 0 pll_core
+    The shift is made in two halves, each at the middle of the span in which the source
+    is low both before and after the move, so no reference pulse is cut short or doubled.
+    Returns the shift and a list of (time, new delay) after probe.
+    """
+    wanted = fdiv_last + error - reference_last
+    shift = wanted - PERIOD * round(wanted / PERIOD)
+    half = shift / 2
+    middle = 0.75 * PERIOD + REFERENCE_EDGE / 2
+    moves = []
+    delay = REFERENCE_START
+    index = math.ceil((probe + PROBE_MARGIN - delay - middle - half / 2) / PERIOD)
+    for _ in range(2):
+        moves.append((delay + index * PERIOD + middle + half / 2, (delay + half) % PERIOD))
+        delay += half
+        index += 1
+    return shift, moves
+
+
+def reference_level(time, delay):
+    """1 where the reference pulse source with this delay is above zero, else 0."""
+    phase = (time - delay) % PERIOD
+    return 0 if phase >= PERIOD / 2 + REFERENCE_EDGE else 1
+
+
+# SETTLING RUN: behavioural oscillator and dividers, the rest schematic, logic in d_cosim
+
+SETTLE_VECTORS = ["v(ref_int)", "v(fdiv)", "v(vctrl)", "v(vc1)", "v(up)", "v(dn)", "v(enable)", "v(lock)",
+                  "v(xosc.tail_gate)", "v(itail_ref)", "v(band3)", "v(band2)", "v(band1)", "v(band0)"]
+
+
+def divider_start(prefix, vdd):
+    """Initial state of the reference buffer's divide-by-4 (q1 high, clk_ctrl low) so that clk_ctrl rises on the first reference edge.
+
+    The kit flip-flop's output follows its slave latch, so the latch's two nodes are set
+    rather than the output.
+    """
+    return (f"+ v({prefix}x1.net5)={vdd} v({prefix}x1.net2)=0 v({prefix}x2.net5)=0 v({prefix}x2.net2)={vdd}\n")
+
+
+def logic_instance(vss):
+    return f"""xlogic rst_n clk_ctrl fdiv q1 q0 reg_we reg_addr2 reg_addr1 reg_addr0
++ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
++ enable force1 force0 icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0
++ out5g_en out2g5_en lock cal_fail
++ reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0
++ vdd {vss} metlc_control
+"""
+
+
+def phase_of_first_pair(error, enable_edge):
+    """phase0 of osc_model that puts fdiv error ahead of the first reference edge after enable_edge."""
+    # the divider model's buffer and the reference buffer add about the same delay
+    first_reference = REFERENCE_START + REFERENCE_EDGE / 2 + (round((edge_time(enable_edge) - REFERENCE_START) / PERIOD) + 1) * PERIOD
+    return (-(first_reference - error) / PERIOD) % 1.0
+
+
+def settling_deck(corner, tuning, band, code):
+    f0, k1, k2, v0 = tuning["fit"]
+    writes = preset_writes(band, code, WINDOWS)
+    phase0 = phase_of_first_pair(SETTLE_START_ERROR, writes[-1][0])
+    loads = "".join(f"xw_{name} {node} 0 cparasitic c=10f\n" for name, node in
+                    [("band3", "band3"), ("band2", "band2"), ("band1", "band1"), ("band0", "band0"),
+                     ("en5", "out5g_en"), ("en25", "out2g5_en"), ("lock", "lock"), ("fail", "cal_fail")])
+    return decks.head("metlc loop settling run: oscillator and dividers behavioural, fitted at this corner", corner) + f"""
+.include "{corner['root']}/spice/osc_model.spice"
+.include "{corner['root']}/spice/pll_core.spice"
+.include "{corner['root']}/spice/metlc.spice"
+""" + decks.supplies(corner) + reference_source(corner) + port_sources(corner, writes) + """
+* LOOP
+""" + decks.BIAS_LINE + f"""xrefbuf ref ref_int clk_ctrl vdd 0 refbuf
+xpfd ref_int fdiv enable up up_b dn dn_b vdd 0 pfd
+xcp up up_b dn dn_b icp4 icp3 icp2 icp1 icp0 force1 force0 ib_cp vmid vctrl vc1 vdd 0 cp
+xlpf vctrl vc1 0 lpf
+xv2i vctrl ib_v2i itail_ref vdd 0 v2i
+xosc itail_ref fdiv q1 q0 vdd 0 osc_model f0={f0} v0={v0} k1={k1} k2={k2} fnom={TARGET} phase0={phase0}
+
+* LOGIC AND ITS LOADS
+""" + logic_instance("0") + loads + f"""
+.ic v(vctrl)={tuning['preset']} v(vc1)={tuning['preset']} v(xosc.excess)=0
+""" + divider_start("xrefbuf.", corner["vdd"]) + control_section(SETTLE_VECTORS)
+
+
+# WHOLE DECK THROUGH METLC
+
+def macro_instance():
+    return """xmacro vdd vdd_osc 0 ref rst_n out5g_p out5g_n out2g5_p out2g5_n lock cal_fail
++ reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
++ reg_we reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0 clk_ctrl metlc
 
 * LOADS
 xs5 out5g_p out5g_n 0 sampler
@@ -131,59 +329,300 @@ xw5p out5g_p 0 cparasitic c=20f
 xw5n out5g_n 0 cparasitic c=20f
 xw25p out2g5_p 0 cparasitic c=20f
 xw25n out2g5_n 0 cparasitic c=20f
-xwclk clk_ctrl 0 cparasitic c=50f
-xwq1 q1 0 cparasitic c=20f
-xwq0 q0 0 cparasitic c=20f
-
-""" + f""".ic v(xcore.vctrl)={preset} v(xcore.vc1)={preset} v(xcore.up)=0 v(xcore.dn)=0
-+ v(xcore.tank_p)={corner['vdd_osc'] + 0.1} v(xcore.tank_n)={corner['vdd_osc'] - 0.1}
-""" + run_control(vectors, stop, "2p", "loop")
+xwclk clk_ctrl 0 cparasitic c=20f
+xwlock lock 0 cparasitic c=10f
+xwfail cal_fail 0 cparasitic c=10f
+"""
 
 
-def settling_deck(corner, tuning, stop, vectors):
-    f0, k1, k2, v0 = tuning["fit"]
-    # the first fdiv edge leads the first reference edge by START_OFFSET
-    phase0 = (1 - REFERENCE * (REFERENCE_START - START_OFFSET)) % 1
-    return decks.head("metlc loop settling run: oscillator and dividers behavioural, fitted at this corner", corner) + f"""
-.include "{corner['root']}/spice/osc_model.spice"
-""" + decks.supplies(corner) + reference(corner, REFERENCE_START) + """
-* PRESET PUMP CODE AND ENABLE, HELD BY THE LOGIC
-""" + bits("icp", tuning["code"], 5) + bits("force", 0, 2) + """venable enable 0 {vdd}
+# The tank starts off balance by twice the kick. The whole deck's operating point with the
+# tank held there fails now and then (VBIC trouble in the oscillator core) for one kick and
+# converges for its neighbours: at tt it failed with 0.05 V at vctrl 0.5610 V and with 0.1 V
+# at 0.575 V. A start whose operating point fails is made again with the next kick.
+TANK_KICKS = [0.05, 0.04, 0.06, 0.075, 0.1]
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
 
-""" + decks.BIAS_LINE + f"""xrefbuf ref ref_int clk_ctrl vdd 0 refbuf
-xpfd ref_int fdiv enable up up_b dn dn_b vdd 0 pfd
-xcp up up_b dn dn_b icp4 icp3 icp2 icp1 icp0 force1 force0 ib_cp vmid vctrl vc1 vdd 0 cp
-xlpf vctrl vc1 0 lpf
-xv2i vctrl ib_v2i itail_ref vdd 0 v2i
-xosc itail_ref fdiv vdd 0 osc_model f0={f0} v0={v0} k1={k1} k2={k2} fnom={TARGET} phase0={phase0}
-xwclk clk_ctrl 0 cparasitic c=50f
-
-.ic v(vctrl)={tuning['preset']} v(vc1)={tuning['preset']} v(up)=0 v(dn)=0 v(xosc.excess)=0
-""" + run_control(vectors, stop, "10p", "settle")
+WHOLE_VECTORS = ["v(xmacro.xcore.ref_int)", "v(xmacro.fdiv)", "v(xmacro.xcore.vctrl)", "v(xmacro.xcore.vc1)",
+                 "v(xmacro.xcore.up)", "v(xmacro.xcore.dn)", "v(xmacro.enable)", "v(lock)",
+                 "v(xmacro.xcore.xvco.tail_gate)", "v(xmacro.xcore.itail_ref)",
+                 "v(xmacro.xcore.tank_p)", "v(xmacro.xcore.tank_n)", "i(vdd)", "i(vdd_osc)"]
 
 
-# MEASUREMENTS
+def whole_deck(corner, band, code, vctrl, vc1, title, kick):
+    writes = preset_writes(band, code, preset_edge=WHOLE_PRESET_EDGE)
+    return decks.head(title, corner) + f"""
+.include "{corner['root']}/spice/pll_core.spice"
+.include "{corner['root']}/spice/metlc.spice"
+.include "{corner['root']}/spice/sampler.spice"
+""" + decks.supplies(corner) + reference_source(corner) + port_sources(corner, writes) + macro_instance() + f"""
+.ic v(xmacro.xcore.vctrl)={vctrl} v(xmacro.xcore.vc1)={vc1}
++ v(xmacro.xcore.tank_p)={corner['vdd_osc'] + kick} v(xmacro.xcore.tank_n)={corner['vdd_osc'] - kick}
+""" + divider_start("xmacro.xcore.xrefbuf.", corner["vdd"]) + control_section(WHOLE_VECTORS)
 
-def average(time, value, start):
-    """Time average of value from start to the end, by trapezoids."""
-    total = 0.0
-    for index in range(1, len(time)):
-        if time[index] <= start:
+
+def reference_index(enable_edge):
+    """Index of the reference edge (0 the first) that makes clk_ctrl edge enable_edge."""
+    return 4 * (enable_edge - 1)
+
+
+def whole_start(corner, deck, folder, name, stop, first, vectors):
+    """A Session of the whole deck run to first, with vectors read there.
+
+    deck(kick) gives the deck for a kick. A start whose operating point fails keeps its
+    log under the kick's name and is made again with the next kick.
+    """
+    for kick in TANK_KICKS:
+        session = Session(deck(kick), folder, name, stop, "2p")
+        try:
+            session.advance(first)
+            table = session.write(name + "_start", vectors)
+            print(f"tank_kick_v = {kick}")
+            return session, table
+        except spice.SimulationError:
+            log = session.quit()
+            if not OP_FAILED.search(log):
+                raise
+            os.replace(session.log_path, os.path.join(folder, f"{name}_kick{kick}.log"))
+        except BaseException:
+            session.abandon()
+            raise
+    raise LoopError(f"the whole deck's operating point failed with every tank kick of {TANK_KICKS} V")
+
+
+PROBE_VECTORS = ["v(xmacro.fdiv)", "v(xmacro.xcore.ref_int)"]
+
+
+def probe_time(enable_edge):
+    """Half a period after the reference edge two before the enabling one, well after the bank has settled."""
+    return REFERENCE_START + (reference_index(enable_edge) - 1.5) * PERIOD
+
+
+def align_reference(session, table, corner, enable_edge, error):
+    """Delays the reference so that the first compared pair after the enable has fdiv error ahead.
+
+    table holds fdiv and ref_int up to the probe time, and both moves come before the enabling edge.
+    """
+    first = reference_index(enable_edge)
+    probe = probe_time(enable_edge)
+    vdd = corner["vdd"]
+    fdiv = rising(table, "v(xmacro.fdiv)", vdd)
+    reference = rising(table, "v(xmacro.xcore.ref_int)", vdd)
+    if not fdiv or not reference:
+        raise LoopError(f"no fdiv or ref_int edge before {probe * 1e9:.2f} ns")
+    shift, moves = shift_plan(probe, fdiv[-1], reference[-1], error)
+    if moves[-1][0] > REFERENCE_START + first * PERIOD + shift:
+        raise LoopError("the reference moves after the enabling edge")
+    width = PERIOD / 2 - REFERENCE_EDGE
+    for instant, delay in moves:
+        session.advance(instant)
+        session.send(f"alter @vref[pulse] = [ 0 {vdd} {delay:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {width} {PERIOD} ]")
+    print(f"reference_shift_ps = {shift * 1e12:.2f}")
+    return shift
+
+
+def last_compared(enable_edge, cycles, shift):
+    """Time just after the reference edge that closes cycles compared periods after the enable."""
+    return REFERENCE_START + (reference_index(enable_edge) + 1 + cycles) * PERIOD + shift + 0.4 * PERIOD
+
+
+# RUNS
+
+def build_logic(corner, folder):
+    """metlc_logic.so from the cosim shell and the RTL, compiled in the run's own folder."""
+    os.makedirs(folder, exist_ok=True)
+    sources = [os.path.join(corner["root"], "spice", "metlc_logic.v")]
+    rtl = os.path.join(corner["root"], "rtl")
+    if not os.path.isdir(rtl):
+        raise LoopError("rtl/ is missing")
+    sources += sorted(os.path.join(rtl, name) for name in os.listdir(rtl) if name.endswith(".sv"))
+    for path in sources:
+        if not os.path.isfile(path):
+            raise LoopError(f"{path} is missing")
+    # one make job and no compiler cache, so the build shares nothing with another
+    environment = dict(os.environ, MAKEFLAGS="-j1", OBJCACHE="", CCACHE_DISABLE="1")
+    environment.pop("MAKELEVEL", None)
+    result = subprocess.run(["ngspice", "--", "vlnggen"] + sources, cwd=folder, capture_output=True, text=True,
+                            env=environment)
+    with open(os.path.join(folder, "vlnggen.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    library = os.path.join(folder, "metlc_logic.so")
+    if result.returncode != 0 or not os.path.isfile(library):
+        raise LoopError(f"vlnggen did not build {library}; see vlnggen.log")
+
+
+PAUSE = re.compile(r"condition met: stop")
+# ngspice reports a stop with the last error message it stored, if any, in place of "pause
+# requested": that can be the note of a time step it had cut and retried long before
+PAUSED = re.compile(r"^(doAnalyses: (pause requested|Too many iterations without convergence)|"
+                    r"tran simulation interrupted|simulation interrupted)$")
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+FLAG = "step_done_"
+
+
+def check_log(log, path, stops):
+    """Fails on any error line of an ngspice log, except the lines that report a stop right after one."""
+    seen = 0
+    after_stop = False
+    for line in log.splitlines():
+        text = PROMPT.sub("", line.strip())
+        if not text:
             continue
-        left = max(time[index - 1], start)
-        share = (left - time[index - 1]) / (time[index] - time[index - 1])
-        value_left = value[index - 1] + share * (value[index] - value[index - 1])
-        total += 0.5 * (value_left + value[index]) * (time[index] - left)
-    span = time[-1] - start
-    if span <= 0:
-        raise measure.MeasureError("averaging window is empty")
-    return total / span
+        if PAUSE.search(text):
+            seen += 1
+            after_stop = True
+            continue
+        if after_stop and PAUSED.match(text):
+            continue
+        after_stop = False
+        if spice.FAILURE.search(text):
+            raise spice.SimulationError(f"{path}: {text}")
+    if seen != stops:
+        raise spice.SimulationError(f"{path}: {seen} stops, expected {stops}")
+    if spice.DONE not in log:
+        raise spice.SimulationError(f"{path}: the deck did not finish")
 
 
-def phase_pairs(time, reference_wave, feedback_wave, vdd):
-    reference_edges = measure.crossings(time, reference_wave, vdd / 2, "rise")
-    feedback_edges = measure.crossings(time, feedback_wave, vdd / 2, "rise")
-    return measure.phase_errors(reference_edges, feedback_edges, PERIOD), feedback_edges
+class Session:
+    """One transient in ngspice's pipe mode, advanced by the bench from stop to stop.
+
+    Each batch of commands ends with a shell command that leaves a flag file, which
+    the bench waits for, because ngspice buffers what it prints into a pipe.
+    """
+
+    def __init__(self, deck, folder, name, stop, step):
+        os.makedirs(folder, exist_ok=True)
+        for entry in os.listdir(folder):
+            if entry.startswith(FLAG):
+                os.remove(os.path.join(folder, entry))
+        self.folder = folder
+        self.path = os.path.join(folder, name + ".sp")
+        with open(self.path, "w") as handle:
+            handle.write(deck)
+        self.log_path = os.path.join(folder, name + ".log")
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", name + ".sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True)
+        self.run = f"tran 1p {stop:.6e} 0 {step}"
+        self.stop = stop
+        self.time = 0.0
+        self.stops = 0
+        self.batches = 0
+
+    def send(self, *commands):
+        self.batches += 1
+        flag = f"{FLAG}{self.batches}"
+        try:
+            self.process.stdin.write("\n".join(commands + (f"shell touch {flag}",)) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        while not os.path.exists(os.path.join(self.folder, flag)):
+            if self.process.poll() is not None:
+                self.log.close()
+                raise spice.SimulationError(f"{self.path}: ngspice ended with {self.process.returncode} "
+                                            f"before '{commands[-1]}' was done")
+            clock.sleep(0.2)
+
+    def advance(self, until):
+        """Runs on to until, which must lie before the transient's own stop."""
+        if not self.time < until < self.stop:
+            raise LoopError(f"cannot advance from {self.time:.4e} to {until:.4e} s in a run to {self.stop:.4e} s")
+        self.send(f"stop when time = {until:.9e}", "resume" if self.time else self.run)
+        self.time = until
+        self.stops += 1
+
+    def write(self, name, vectors):
+        self.send(f"wrdata {name}.txt {' '.join(vectors)}")
+        return read_run(self.folder, name, vectors)
+
+    def close(self):
+        """Ends the run and checks its log."""
+        self.send(f'echo "{spice.DONE}"')
+        log = self.quit()
+        if self.process.returncode != 0:
+            raise spice.SimulationError(f"{self.path}: ngspice exited with {self.process.returncode}")
+        check_log(log, self.path, self.stops)
+        return log
+
+    def quit(self):
+        """Ends ngspice without checks and returns its log."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+        with open(self.log_path) as handle:
+            return handle.read()
+
+    def abandon(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        try:
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log.close()
+
+
+def read_run(folder, name, vectors):
+    columns = spice.read_table(os.path.join(folder, name + ".txt"), ["time"] + vectors)
+    return dict(zip(["time"] + vectors, columns))
+
+
+def rising(table, vector, vdd, after=None):
+    edges = measure.crossings(table["time"], table[vector], vdd / 2, "rise")
+    return [t for t in edges if after is None or t > after]
+
+
+def enable_time(table, vector, vdd):
+    edges = rising(table, vector, vdd)
+    if len(edges) != 1:
+        raise LoopError(f"the PFD enable rises {len(edges)} times, not once")
+    return edges[0]
+
+
+def compared_pairs(table, reference, feedback, vdd, enabled):
+    """Phase errors of the reference edges after the enable, each with its nearest fdiv edge."""
+    reference_edges = rising(table, reference, vdd, enabled)
+    feedback_edges = rising(table, feedback, vdd)
+    if not reference_edges:
+        raise LoopError("no reference edge after the enable")
+    return measure.phase_errors(reference_edges, feedback_edges, PERIOD)
+
+
+def check_start(table, up, down, vctrl, vc1, vdd, enabled, expected):
+    """The PFD must be quiet before its enable and the filter at its starting voltages."""
+    for vector in (up, down):
+        before = [v for t, v in zip(table["time"], table[vector]) if t < enabled]
+        if max(before) > vdd / 2:
+            raise LoopError(f"{vector} rose before the PFD enable")
+    for vector, value in ((vctrl, expected[0]), (vc1, expected[1])):
+        found = measure.value_at(table["time"], table[vector], enabled)
+        if abs(found - value) > 2e-3:
+            raise LoopError(f"{vector} is {found:.4f} V at the enable, not its starting {value:.4f} V")
+
+
+def check_band(table, vdd, band, when):
+    code = sum((measure.value_at(table["time"], table[f"v(band{bit})"], when) > vdd / 2) << bit for bit in range(4))
+    if code != band:
+        raise LoopError(f"the logic drives band {code}, where the oscillator was fitted for band {band}")
+
+
+def mean_over(table, vector, start):
+    time = table["time"]
+    return measure.integral(time, table[vector], start, time[-1]) / (time[-1] - start)
+
+
+def tank_spans(edges, start, stop):
+    """Durations of successive TANK_SPAN-cycle spans of the tank between start and stop."""
+    inside = [t for t in edges if start <= t <= stop]
+    spans = [b - a for a, b in zip(inside[::TANK_SPAN], inside[TANK_SPAN::TANK_SPAN])]
+    if len(spans) < 2:
+        raise LoopError(f"fewer than two spans of {TANK_SPAN} tank cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return spans
 
 
 def write_errors(path, pairs):
@@ -193,133 +632,301 @@ def write_errors(path, pairs):
             handle.write(f"{t * 1e9:.4f},{error * 1e12:.3f}\n")
 
 
-def first_fdiv_edge(corner, tuning, preset, folder):
-    """First fdiv edge with the reference held low: up to it the next run agrees."""
-    vectors = ["v(fdiv)"]
-    spice.run(whole_deck(corner, tuning["band"], tuning["code"], preset, 1.0, 10e-9, vectors), folder, "loop")
-    time, fdiv = spice.read_table(os.path.join(folder, "loop.txt"), ["time"] + vectors)
-    edges = measure.crossings(time, fdiv, corner["vdd"] / 2, "rise")
-    if not edges:
-        raise measure.MeasureError("fdiv has no rising edge in the first 10 ns")
-    return edges[0]
+def settled(table, vdd):
+    """Phase errors after the enable and the settling fit of the last FIT_CYCLES, or no fit while they are fewer."""
+    enabled = enable_time(table, "v(enable)", vdd)
+    pairs = compared_pairs(table, "v(ref_int)", "v(fdiv)", vdd, enabled)
+    if len(pairs) < FIT_CYCLES:
+        return enabled, pairs, None
+    times = [t for t, _ in pairs]
+    errors = [e for _, e in pairs]
+    return enabled, pairs, measure.settling(times, errors, FIT_CYCLES, LOCK_CYCLES)
 
 
-def full_run(corner, tuning, stop):
-    """The whole transistor deck from the preset, with a phase error, for stop seconds."""
-    vdd = corner["vdd"]
-    delay = first_fdiv_edge(corner, tuning, tuning["preset"], os.path.join(corner["folder"], "start")) + START_OFFSET
-    vectors = ["v(xcore.ref_int)", "v(fdiv)", "v(xcore.vctrl)", "i(vdd)", "i(vdd_osc)"]
-    folder = os.path.join(corner["folder"], "loop")
-    started = clock.time()
-    spice.run(whole_deck(corner, tuning["band"], tuning["code"], tuning["preset"], delay, stop, vectors), folder, "loop")
-    minutes = (clock.time() - started) / 60
-    time, reference_wave, fdiv, vctrl, current_vdd, current_osc = spice.read_table(os.path.join(folder, "loop.txt"), ["time"] + vectors)
-    pairs, _ = phase_pairs(time, reference_wave, fdiv, vdd)
-    write_errors(os.path.join(corner["folder"], "phase_error.csv"), pairs)
-    print(f"run_minutes = {minutes:.2f}")
-    print(f"run_ns = {stop * 1e9:.1f}")
-    if stop < 0.5e-6:
-        print(f"projected_minutes = {minutes * 0.8e-6 / stop:.1f}")
-        return
-    if len(pairs) < LOCK_CYCLES + 1:
-        raise measure.MeasureError(f"only {len(pairs)} reference cycles compared")
-    window = pairs[-LOCK_CYCLES][0]
-    power = [-(vdd * a + corner["vdd_osc"] * b) for a, b in zip(current_vdd, current_osc)]
-    print("# whole transistor deck")
-    print(f"start_error_ps = {abs(pairs[0][1]) * 1e12:.2f}")
-    print(f"phase_error_ps = {max(abs(error) for _, error in pairs[-LOCK_CYCLES:]) * 1e12:.3f}")
-    print(f"power_mw = {average(time, power, window) * 1e3:.3f}")
-    print(f"vctrl_locked_v = {average(time, vctrl, window):.4f}")
+def held_lock(table, vdd):
+    """1 when the logic's lock flag is up at the end and has not fallen since it first rose."""
+    rises = rising(table, "v(lock)", vdd)
+    falls = measure.crossings(table["time"], table["v(lock)"], vdd / 2, "fall")
+    return int(bool(rises) and table["v(lock)"][-1] > vdd / 2 and not [t for t in falls if t > rises[0]])
 
 
-def settling_run(corner, tuning):
-    vdd = corner["vdd"]
-    vectors = ["v(ref_int)", "v(fdiv)", "v(vctrl)"]
+def next_look(look, longest, fit, locked):
+    """Time of the settling run's next reading, or None once it has settled and locked or reached its longest."""
+    if fit is not None and abs(fit[1]) < SETTLED and locked or look >= longest:
+        return None
+    return min(look + LOCK_CYCLES * PERIOD, longest)
+
+
+LOOK_VECTORS = ["v(ref_int)", "v(fdiv)", "v(enable)", "v(lock)"]
+
+
+def settling_run(corner, result, band, code):
+    wall, cpu = clock.time(), cpu_minutes()
+    tuning = tune(corner, band, result["results"][LABEL]["vctrl"])
+    report_minutes("tuning", wall, cpu)
+    preset = tuning["preset"]
     folder = os.path.join(corner["folder"], "settle")
-    started = clock.time()
-    spice.run(settling_deck(corner, tuning, SETTLE_STOP, vectors), folder, "settle")
-    time, reference_wave, fdiv, vctrl = spice.read_table(os.path.join(folder, "settle.txt"), ["time"] + vectors)
-    pairs, _ = phase_pairs(time, reference_wave, fdiv, vdd)
-    if len(pairs) < LOCK_CYCLES + 1:
-        raise measure.MeasureError(f"only {len(pairs)} reference cycles compared in the settling run")
-    write_errors(os.path.join(corner["folder"], "phase_error.csv"), pairs)
-    window = pairs[-LOCK_CYCLES][0]
-    locked = average(time, vctrl, window)
-    print("# settling run: oscillator and dividers behavioural (fitted at this corner), the rest transistors")
-    print(f"start_error_ps = {abs(pairs[0][1]) * 1e12:.2f}")
-    print(f"phase_error_ps = {max(abs(error) for _, error in pairs[-LOCK_CYCLES:]) * 1e12:.3f}")
-    print(f"mean_error_ps = {sum(error for _, error in pairs[-LOCK_CYCLES:]) / LOCK_CYCLES * 1e12:.3f}")
-    print(f"vctrl_locked_v = {locked:.4f}")
-    print(f"settle_minutes = {(clock.time() - started) / 60:.2f}")
-    return locked
-
-
-def check_run(corner, tuning, locked):
-    """Ten reference cycles of the whole transistor deck, started in lock with a small lag."""
+    enable_edge = preset_writes(band, code, WINDOWS)[-1][0]
     vdd = corner["vdd"]
-    edge = first_fdiv_edge(corner, tuning, locked, os.path.join(corner["folder"], "check_start"))
-    delay = edge + CHECK_OFFSET
-    stop = delay + (CHECK_CYCLES + 0.5) * PERIOD
-    vectors = ["v(xcore.ref_int)", "v(fdiv)", "v(xcore.vc1)", "v(xcore.tank_p)", "v(xcore.tank_n)", "i(vdd)", "i(vdd_osc)"]
+
+    # the first reading comes where the model, started alike, has settled
+    model_errors, model_rows = model_step(corner, result, band, code, preset, preset, SETTLE_START_ERROR,
+                                          os.path.join(folder, "model_planned"), MODEL_STOP)
+    times = [row[1] for row in model_rows]
+    settle, _ = measure.settle_time(times, model_errors, MODEL_BAND, LOCK_CYCLES)
+    look = edge_time(enable_edge) + settle + (LOCK_CYCLES + 4) * PERIOD
+    longest = look + SETTLE_EXTRA
+    print(f"vctrl_preset_v = {preset:.4f}")
+    print(f"model_settle_ns = {settle * 1e9:.1f}")
+
+    # RUN UNTIL SETTLED
+    wall, cpu = clock.time(), cpu_minutes()
+    build_logic(corner, folder)
+    session = Session(settling_deck(corner, tuning, band, code), folder, "settle", longest + PERIOD, "20p")
+    looks = 0
+    try:
+        while True:
+            session.advance(look)
+            looks += 1
+            reading = session.write("look", LOOK_VECTORS)
+            _, _, fit = settled(reading, vdd)
+            following = next_look(look, longest, fit, held_lock(reading, vdd))
+            if following is None:
+                break
+            look = following
+        table = session.write("settle", SETTLE_VECTORS)
+        session.close()
+    except BaseException:
+        session.abandon()
+        raise
+
+    enabled, pairs, fit = settled(table, vdd)
+    check_band(table, vdd, band, enabled)
+    check_start(table, "v(up)", "v(dn)", "v(vctrl)", "v(vc1)", vdd, enabled, (preset, preset))
+    write_errors(os.path.join(corner["folder"], "phase_error.csv"), pairs)
+    if fit is None:
+        raise LoopError(f"only {len(pairs)} reference cycles after the enable")
+    times = [t for t, _ in pairs]
+    errors = [e for _, e in pairs]
+    offset, tail, tau, drift = fit
+    window = times[-LOCK_CYCLES]
+
+    print("# settling run: oscillator and dividers behavioural (fitted at this corner), the rest schematic, logic in d_cosim")
+    print(f"pfd_enable_ns = {enabled * 1e9:.3f}")
+    print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
+    print(f"phase_error_ps = {max(abs(e) for e in errors[-LOCK_CYCLES:]) * 1e12:.3f}")
+    print(f"mean_error_ps = {sum(errors[-LOCK_CYCLES:]) / LOCK_CYCLES * 1e12:.3f}")
+    print(f"settle_offset_ps = {offset * 1e12:.3f}")
+    print(f"settle_tail_ps = {abs(tail) * 1e12:.3f}")
+    print(f"settle_tau_ns = {tau * 1e9:.1f}")
+    print(f"settle_drift_ps = {drift * 1e12:.3f}")
+    print(f"settle_stop_ns = {look * 1e9:.1f}")
+    print(f"settle_readings = {looks}")
+    print(f"settle_cycles = {len(pairs)}")
+    vctrl = mean_over(table, "v(vctrl)", window)
+    vc1 = mean_over(table, "v(vc1)", window)
+    print(f"vctrl_locked_v = {vctrl:.4f}")
+    print(f"vc1_locked_v = {vc1:.4f}")
+    locked = held_lock(table, vdd)
+    print(f"lock_flag_settle = {locked}")
+    report_minutes("settle", wall, cpu)
+    if abs(tail) >= SETTLED:
+        raise LoopError(f"the settling run has not settled by {look * 1e9:.0f} ns: {abs(tail) * 1e12:.2f} ps of "
+                        f"transient left (time constant {tau * 1e9:.0f} ns) at the start of its last {LOCK_CYCLES} cycles")
+    if not locked:
+        raise LoopError(f"the logic has not asserted and held lock by {look * 1e9:.0f} ns")
+
+    # the model from the very start the transistors had
+    model_errors, _ = model_step(corner, result, band, code, preset, preset, errors[0],
+                                 os.path.join(folder, "model"), times[-1] - times[0] + 2 * PERIOD)
+    settle_error = model_error(errors, model_errors)
+    count = min(len(pairs), len(model_errors))
+    write_errors(os.path.join(corner["folder"], "phase_error_model.csv"), list(zip(times[:count], model_errors[:count])))
+    print(f"model_error_settle_pct = {settle_error:.2f}")
+    return {"vctrl": vctrl, "vc1": vc1, "error": settle_error}
+
+
+def check_run(corner, result, band, code, vctrl, vc1):
+    vdd = corner["vdd"]
     folder = os.path.join(corner["folder"], "check")
-    started = clock.time()
-    spice.run(whole_deck(corner, tuning["band"], tuning["code"], locked, delay, stop, vectors), folder, "loop")
-    columns = spice.read_table(os.path.join(folder, "loop.txt"), ["time"] + vectors)
-    time, reference_wave, fdiv, vc1, tank_p, tank_n, current_vdd, current_osc = columns
-    pairs, feedback_edges = phase_pairs(time, reference_wave, fdiv, vdd)
-    if len(pairs) != CHECK_CYCLES + 1:
-        raise measure.MeasureError(f"{len(pairs)} reference edges in the check run, expected {CHECK_CYCLES + 1}")
+    enable_edge = preset_writes(band, code, preset_edge=WHOLE_PRESET_EDGE)[-1][0]
+    title = "metlc check run: the whole schematic deck through metlc, ten cycles from the settled point"
+    wall, cpu = clock.time(), cpu_minutes()
+    build_logic(corner, folder)
+    longest = last_compared(enable_edge, CHECK_CYCLES, PERIOD / 2)
+    probe = probe_time(enable_edge)
+    session, start = whole_start(corner, lambda kick: whole_deck(corner, band, code, vctrl, vc1, title, kick),
+                                 folder, "check", longest + PERIOD, probe, PROBE_VECTORS)
+    try:
+        shift = align_reference(session, start, corner, enable_edge, CHECK_START_ERROR)
+        session.advance(last_compared(enable_edge, CHECK_CYCLES, shift))
+        table = session.write("check", WHOLE_VECTORS)
+        session.close()
+    except BaseException:
+        session.abandon()
+        raise
+    enabled = enable_time(table, "v(xmacro.enable)", vdd)
+    check_start(table, "v(xmacro.xcore.up)", "v(xmacro.xcore.dn)", "v(xmacro.xcore.vctrl)", "v(xmacro.xcore.vc1)",
+                vdd, enabled, (vctrl, vc1))
+    pairs = compared_pairs(table, "v(xmacro.xcore.ref_int)", "v(xmacro.fdiv)", vdd, enabled)
+    if len(pairs) < CHECK_CYCLES + 1:
+        raise LoopError(f"{len(pairs)} reference edges after the enable, expected {CHECK_CYCLES + 1}")
+    pairs = pairs[:CHECK_CYCLES + 1]
+    time = table["time"]
 
     # count: every fdiv period between the compared edges holds 32 oscillator cycles
-    tank_edges = measure.crossings(time, [p - n for p, n in zip(tank_p, tank_n)], 0.0, "rise")
+    feedback_edges = rising(table, "v(xmacro.fdiv)", vdd)
+    tank = [p - n for p, n in zip(table["v(xmacro.xcore.tank_p)"], table["v(xmacro.xcore.tank_n)"])]
+    tank_edges = measure.crossings(time, tank, 0.0, "rise")
     used = [t for t in feedback_edges if pairs[0][0] - PERIOD / 2 <= t <= pairs[-1][0] + PERIOD / 2]
     counts = [sum(1 for t in tank_edges if a <= t < b) for a, b in zip(used, used[1:])]
     if len(counts) != CHECK_CYCLES:
-        raise measure.MeasureError(f"{len(counts)} fdiv periods in the check run, expected {CHECK_CYCLES}")
-    count_errors = sum(1 for count in counts if count != RATIO)
+        raise LoopError(f"{len(counts)} fdiv periods in the check run, expected {CHECK_CYCLES}")
 
-    # correction: the charge on C1 must move against the starting error
-    # (a reference that lags means a fast oscillator, so vc1 must fall)
-    vc1_start = measure.value_at(time, vc1, pairs[0][0] - PERIOD / 4)
-    vc1_end = measure.value_at(time, vc1, pairs[-1][0] - PERIOD / 4)
+    # before the enable the oscillator must have settled from the band change: its fdiv
+    # periods may differ from the reference period, but must no longer move, and from the
+    # reference's alignment on the tank must stay within the vco bench's settling band
+    before = [t for t in feedback_edges if t < enabled][-3:]
+    if len(before) < 3:
+        raise LoopError("fewer than three fdiv edges before the enable")
+    periods = [b - a for a, b in zip(before, before[1:])]
+    offset_ppm = (sum(periods) / len(periods) / PERIOD - 1) * 1e6
+    drift_ppm = (periods[-1] - periods[0]) / PERIOD * 1e6
+    if abs(drift_ppm) > UNSETTLED_PPM:
+        raise LoopError(f"the oscillator is still moving at the enable: fdiv period changed {drift_ppm:.0f} ppm over 2 cycles")
+    spans = tank_spans(tank_edges, probe - TANK_SPAN / TARGET, enabled)
+    tank_ppm = max(abs(span / spans[-1] - 1) for span in spans) * 1e6
+    if tank_ppm > TANK_SETTLED * 1e6:
+        raise LoopError(f"the tank frequency still moves by {tank_ppm:.0f} ppm between the alignment and the enable")
+
+    # correction: a fast oscillator (fdiv leading, positive error) must pull vc1 down
     first, last = pairs[0][1], pairs[-1][1]
+    vc1_start = measure.value_at(time, table["v(xmacro.xcore.vc1)"], pairs[0][0] - PERIOD / 4)
+    vc1_end = measure.value_at(time, table["v(xmacro.xcore.vc1)"], pairs[-1][0] - PERIOD / 4)
     change = vc1_end - vc1_start
     wrong_sign = 0 if change != 0 and (change > 0) == (first < 0) else 1
+    power = [-(vdd * a + corner["vdd_osc"] * b) for a, b in zip(table["i(vdd)"], table["i(vdd_osc)"])]
+    check_errors = [e for _, e in pairs]
+    write_errors(os.path.join(corner["folder"], "check_error.csv"), pairs)
 
-    power = [-(vdd * a + corner["vdd_osc"] * b) for a, b in zip(current_vdd, current_osc)]
-    print("# check run: whole transistor deck, ten reference cycles from lock")
+    print("# check run: the whole schematic deck through metlc, logic in d_cosim, ten reference cycles")
+    print(f"check_enable_ns = {enabled * 1e9:.3f}")
+    print(f"check_fdiv_period_offset_ppm = {offset_ppm:.1f}")
+    print(f"check_fdiv_period_drift_ppm = {drift_ppm:.1f}")
+    print(f"check_tank_settle_ppm = {tank_ppm:.1f}")
     print(f"check_start_error_ps = {first * 1e12:.2f}")
     print(f"check_end_error_ps = {last * 1e12:.2f}")
     print(f"vc1_change_mv = {change * 1e3:.4f}")
     print(f"wrong_sign = {wrong_sign}")
-    print(f"count_errors = {count_errors}")
-    print(f"power_mw = {average(time, power, pairs[-5][0]) * 1e3:.3f}")
-    print(f"check_minutes = {(clock.time() - started) / 60:.2f}")
+    print(f"count_errors = {sum(1 for count in counts if count != RATIO)}")
+    print(f"power_mw = {measure.integral(time, power, pairs[-5][0], time[-1]) / (time[-1] - pairs[-5][0]) * 1e3:.3f}")
+    print(f"lock_flag_check = {int(table['v(lock)'][-1] > vdd / 2)}")
+    report_minutes("check", wall, cpu)
+
+    model_errors, _ = model_step(corner, result, band, code, vctrl, vc1, first, os.path.join(folder, "model"),
+                                 (CHECK_CYCLES + 2) * PERIOD)
+    check_error = model_error(check_errors, model_errors[:len(check_errors)])
+    print(f"model_error_check_pct = {check_error:.2f}")
+    return check_error
+
+
+def full_run(corner, band, code, vctrl, stop):
+    """The whole schematic deck through metlc from a preset start, for stop seconds."""
+    vdd = corner["vdd"]
+    folder = os.path.join(corner["folder"], "loop")
+    title = "metlc closed loop: the whole schematic deck through metlc from a preset start"
+    wall, cpu = clock.time(), cpu_minutes()
+    build_logic(corner, folder)
+    deck = lambda kick: whole_deck(corner, band, code, vctrl, vctrl, title, kick)
+    # a slice that ends before the enable runs straight through
+    aligned = stop > edge_time(WHOLE_PRESET_EDGE)
+    first = probe_time(WHOLE_PRESET_EDGE) if aligned else stop
+    session, start = whole_start(corner, deck, folder, "loop", stop + PERIOD, first, PROBE_VECTORS)
+    try:
+        if aligned:
+            align_reference(session, start, corner, WHOLE_PRESET_EDGE, FULL_START_ERROR)
+            session.advance(stop)
+        session.write("loop", WHOLE_VECTORS)
+        session.close()
+    except BaseException:
+        session.abandon()
+        raise
+    minutes = (clock.time() - wall) / 60
+    report_minutes("run", wall, cpu)
+    print(f"run_ns = {stop * 1e9:.1f}")
+    if stop < 0.5e-6:
+        print(f"projected_minutes = {minutes * 0.8e-6 / stop:.1f}")
+        return
+    table = read_run(folder, "loop", WHOLE_VECTORS)
+    enabled = enable_time(table, "v(xmacro.enable)", vdd)
+    pairs = compared_pairs(table, "v(xmacro.xcore.ref_int)", "v(xmacro.fdiv)", vdd, enabled)
+    write_errors(os.path.join(corner["folder"], "phase_error.csv"), pairs)
+    if len(pairs) < FIT_CYCLES:
+        raise LoopError(f"only {len(pairs)} reference cycles after the enable")
+    times, errors = [t for t, _ in pairs], [e for _, e in pairs]
+    offset, tail, tau, drift = measure.settling(times, errors, FIT_CYCLES, LOCK_CYCLES)
+    time = table["time"]
+    power = [-(vdd * a + corner["vdd_osc"] * b) for a, b in zip(table["i(vdd)"], table["i(vdd_osc)"])]
+    window = times[-LOCK_CYCLES]
+    print("# whole schematic deck through metlc")
+    print(f"pfd_enable_ns = {enabled * 1e9:.3f}")
+    print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
+    print(f"phase_error_ps = {max(abs(e) for e in errors[-LOCK_CYCLES:]) * 1e12:.3f}")
+    print(f"settle_tail_ps = {abs(tail) * 1e12:.3f}")
+    print(f"settle_drift_ps = {drift * 1e12:.3f}")
+    print(f"power_mw = {measure.integral(time, power, window, time[-1]) / (time[-1] - window) * 1e3:.3f}")
+    print(f"vctrl_locked_v = {mean_over(table, 'v(xmacro.xcore.vctrl)', window):.4f}")
+    print(f"lock_flag = {int(table['v(lock)'][-1] > vdd / 2)}")
+    if abs(tail) >= SETTLED:
+        raise LoopError(f"the loop has not settled: {abs(tail) * 1e12:.2f} ps of transient left at the start of its last {LOCK_CYCLES} cycles")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--full", action="store_true", help="run the whole transistor deck for 0.8 us")
-    parser.add_argument("--stop", type=float, help="run the whole transistor deck for this long, s")
+    parser.add_argument("--model", action="store_true", help="run the model stage only")
+    parser.add_argument("--full", action="store_true", help="run the whole schematic deck for 0.8 us")
+    parser.add_argument("--stop", type=float, help="run the whole schematic deck for this long, s")
     options = parser.parse_args()
     corner = spice.corner()
-    began = clock.time()
+    wall, cpu = clock.time(), cpu_minutes()
 
-    tuning = tune(corner)
-    print(f"band = {tuning['band']}")
-    print(f"pump_code = {tuning['code']}")
-    print(f"gain_mhz_per_v = {tuning['gain'] / 1e6:.2f}")  # at the preset
-    print(f"vctrl_preset_v = {tuning['preset']:.4f}")
-    print(f"pfd_enable_ns = 0")
-    print(f"tuning_minutes = {(clock.time() - began) / 60:.2f}")
+    # a timed slice measures the deck's speed alone, on the middle band and code
+    if options.stop and options.stop < 0.5e-6:
+        print(f"band = {SLICE_BAND}")
+        print(f"pump_code = {SLICE_CODE}")
+        full_run(corner, SLICE_BAND, SLICE_CODE, VMID, options.stop)
+        return
+
+    result = model_stage(corner, os.path.join(corner["folder"], "model"))
+    report_minutes("model_stage", wall, cpu)
+    if options.model:
+        return
+    chosen = result["results"][LABEL]
+    band, code = chosen["band"], chosen["code"]
+    print(f"band = {band}")
+    print(f"pump_code = {code}")
 
     if options.full or options.stop:
-        full_run(corner, tuning, options.stop or 0.8e-6)
+        stop = options.stop or edge_time(WHOLE_PRESET_EDGE) + FULL_LOOP
+        full_run(corner, band, code, chosen["vctrl"], stop)
     else:
-        locked = settling_run(corner, tuning)
-        check_run(corner, tuning, locked)
-    print(f"bench_minutes = {(clock.time() - began) / 60:.2f}")
+        settle = settling_run(corner, result, band, code)
+        check_error = check_run(corner, result, band, code, settle["vctrl"], settle["vc1"])
+        worst = "settling" if settle["error"] >= check_error else "check"
+        print(f"# model error: worse of the settling run ({settle['error']:.2f}%) and the check run ({check_error:.2f}%), the {worst} run")
+        print(f"model_error_pct = {max(settle['error'], check_error):.2f}")
+    report_minutes("bench", wall, cpu)
 
 
 if __name__ == "__main__":
-    spice.bench("loop", main)
+    try:
+        main()
+    except LoopError as problem:
+        print(f"loop bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
+    except Exception as problem:
+        names = {"SimulationError", "MeasureError", "StageError", "FitError", "LogicError", "BlockError"}
+        if type(problem).__name__ in names:
+            print(f"loop bench failed: {problem}", file=sys.stderr)
+            sys.exit(1)
+        raise

@@ -284,49 +284,49 @@ C {devices/lab_pin.sym} 3380 400 0 0 {name=l184 lab=dn_rep}
 C {devices/lab_pin.sym} 3420 430 0 1 {name=l185 lab=xn}
 C {devices/lab_pin.sym} 3420 400 0 1 {name=l186 lab=vss}
 T {same as MNU} 3480 380 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 3100 -150 0 0 {name=XU1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 3100 -150 0 0 {name=XU1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 3040 -170 0 0 {name=l187 lab=force_source}
 C {devices/lab_pin.sym} 3040 -130 0 0 {name=l188 lab=up}
 C {devices/lab_pin.sym} 3160 -150 0 1 {name=l189 lab=up_out_b}
-T {switch gates are 10 fF} 3060 -110 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3500 -150 0 0 {name=XU2 VDD=vdd VSS=vss prefix=sg13g2_ }
+T {x2 drive: the slower the switch gate edges, the more the switching points move with vctrl} 3060 -110 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 3500 -150 0 0 {name=XU2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 3440 -170 0 0 {name=l190 lab=up_b}
 C {devices/lab_pin.sym} 3440 -130 0 0 {name=l191 lab=force_source_b}
 C {devices/lab_pin.sym} 3560 -150 0 1 {name=l192 lab=up_rep_b}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3100 150 0 0 {name=XD1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 3100 150 0 0 {name=XD1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 3040 130 0 0 {name=l193 lab=dn_b}
 C {devices/lab_pin.sym} 3040 170 0 0 {name=l194 lab=force_sink_b}
 C {devices/lab_pin.sym} 3160 150 0 1 {name=l195 lab=dn_out}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 3500 150 0 0 {name=XD2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 3500 150 0 0 {name=XD2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 3440 130 0 0 {name=l196 lab=force_sink}
 C {devices/lab_pin.sym} 3440 170 0 0 {name=l197 lab=dn}
 C {devices/lab_pin.sym} 3560 150 0 1 {name=l198 lab=dn_rep}
 T {The pump lines enter on the gate input next to the output, the force lines on the other.} 2900 650 0 0 0.2 0.2 {}
 T {REPLICA BUFFER} 4000 -1000 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -400 0 0 {name=MR3 l=1u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -400 0 0 {name=MR3 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -370 0 1 {name=l199 lab=rdiode}
 C {devices/lab_pin.sym} 3980 -400 0 0 {name=l200 lab=rdiode}
 C {devices/lab_pin.sym} 4020 -430 0 1 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} 4020 -400 0 1 {name=l202 lab=vdd}
-T {puts rdiode at vmid: no offset there} 4080 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -400 0 0 {name=MR4 l=1u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4420 -370 0 1 {name=l203 lab=rep}
+T {low Vsg: MR1 and MR2 keep their drain headroom with out at 0.8 V on 1.14 V} 4080 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -400 0 0 {name=MR4 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4420 -370 0 1 {name=l203 lab=s1}
 C {devices/lab_pin.sym} 4380 -400 0 0 {name=l204 lab=rdiode}
 C {devices/lab_pin.sym} 4420 -430 0 1 {name=l205 lab=vdd}
 C {devices/lab_pin.sym} 4420 -400 0 1 {name=l206 lab=vdd}
 T {10 uA mirror load} 4480 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MR1 l=1u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -30 0 1 {name=l207 lab=rdiode}
-C {devices/lab_pin.sym} 3980 0 0 0 {name=l208 lab=out}
+C {devices/lab_pin.sym} 3980 0 0 0 {name=l208 lab=rep}
 C {devices/lab_pin.sym} 4020 30 0 1 {name=l209 lab=rtail}
 C {devices/lab_pin.sym} 4020 0 0 1 {name=l210 lab=vss}
 T {Vgs 0.26 V: input range down to 0.35 V} 4080 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 0 0 0 {name=MR2 l=1u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4420 -30 0 1 {name=l211 lab=rep}
-C {devices/lab_pin.sym} 4380 0 0 0 {name=l212 lab=rep}
+C {devices/lab_pin.sym} 4420 -30 0 1 {name=l211 lab=s1}
+C {devices/lab_pin.sym} 4380 0 0 0 {name=l212 lab=out}
 C {devices/lab_pin.sym} 4420 30 0 1 {name=l213 lab=rtail}
 C {devices/lab_pin.sym} 4420 0 0 1 {name=l214 lab=vss}
-T {as MR1} 4480 -20 0 0 0.2 0.2 {}
+T {as MR1; out in, rep fed back to MR1} 4480 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 400 0 0 {name=MRT l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 370 0 1 {name=l215 lab=rtail}
 C {devices/lab_pin.sym} 4180 400 0 0 {name=l216 lab=vbn}
@@ -337,6 +337,27 @@ C {sg13g2_pr/cap_cmim.sym} 4700 0 0 0 {name=CR model=cap_cmim w=25.8u l=25.8u m=
 C {devices/lab_pin.sym} 4700 -30 0 0 {name=l219 lab=rep}
 C {devices/lab_pin.sym} 4700 30 0 0 {name=l220 lab=vss}
 T {1 pF holds rep through one-sided pulses} 4760 10 0 0 0.2 0.2 {}
+T {REPLICA BUFFER, OUTPUT STAGE} 4000 650 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 800 0 0 {name=MR5 l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4020 830 0 1 {name=l277 lab=rep}
+C {devices/lab_pin.sym} 3980 800 0 0 {name=l278 lab=s1}
+C {devices/lab_pin.sym} 4020 770 0 1 {name=l279 lab=vdd}
+C {devices/lab_pin.sym} 4020 800 0 1 {name=l280 lab=vdd}
+T {40 uA at MR3's current density, so s1 sits at rdiode and the buffer has no systematic offset} 4080 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1000 0 0 {name=MR6 l=2u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4420 970 0 1 {name=l281 lab=rep}
+C {devices/lab_pin.sym} 4380 1000 0 0 {name=l282 lab=vbn}
+C {devices/lab_pin.sym} 4420 1030 0 1 {name=l283 lab=vss}
+C {devices/lab_pin.sym} 4420 1000 0 1 {name=l284 lab=vss}
+T {40 uA, 10 units} 4480 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 800 0 0 {name=RZ w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4800 770 0 0 {name=l285 lab=s1}
+C {devices/lab_pin.sym} 4800 830 0 0 {name=l286 lab=rz}
+T {2 kohm, near 1/gm of MR5: moves the Miller zero out} 4860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 1100 0 0 {name=CC model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4800 1070 0 0 {name=l287 lab=rz}
+C {devices/lab_pin.sym} 4800 1130 0 0 {name=l288 lab=rep}
+T {1 pF Miller: crossover near 30 MHz, under MR5's pole at rep} 4860 1110 0 0 0.2 0.2 {}
 T {FORCE BUFFER} 5000 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -400 0 0 {name=MFC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5020 -370 0 1 {name=l221 lab=fdiode}

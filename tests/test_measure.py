@@ -174,6 +174,86 @@ class ValueAt(unittest.TestCase):
             measure.value_at(time, value, 3.5)
 
 
+class Integral(unittest.TestCase):
+    def test_ramp_and_partial_spans(self):
+        time, value = [0.0, 1.0, 2.0, 4.0], [0.0, 2.0, 2.0, -2.0]
+        # triangle 1, then 2, then a ramp from 2 to -2 that cancels itself
+        self.assertAlmostEqual(measure.integral(time, value, 0.0, 4.0), 3.0)
+        # 0.75 under the rising half, then 1 under the flat half
+        self.assertAlmostEqual(measure.integral(time, value, 0.5, 1.5), 1.75)
+        self.assertAlmostEqual(measure.integral(time, value, 3.0, 4.0), -1.0)
+
+    def test_span_outside_or_empty_fails(self):
+        time, value = [0.0, 1.0], [1.0, 1.0]
+        with self.assertRaises(measure.MeasureError):
+            measure.integral(time, value, -0.5, 1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.integral(time, value, 0.5, 0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.integral(time, [1.0], 0.0, 1.0)
+
+
+class Settling(unittest.TestCase):
+    period = 3.2e-9
+
+    def trace(self, offset, amplitude, tau, cycles=200):
+        times = [k * self.period for k in range(cycles)]
+        return times, [offset + amplitude * math.exp(-t / tau) for t in times]
+
+    def test_exponential_tail_is_found(self):
+        times, errors = self.trace(3e-12, 80e-12, 150e-9)
+        offset, amplitude, tau = measure.exponential_tail(times[-96:], errors[-96:])
+        self.assertAlmostEqual(offset, 3e-12, delta=0.05e-12)
+        self.assertAlmostEqual(tau / 150e-9, 1.0, delta=0.02)
+        # the fit starts at the first point of its window
+        self.assertAlmostEqual(amplitude, 80e-12 * math.exp(-times[-96] / 150e-9), delta=0.02e-12)
+
+    def test_settled_and_unsettled_runs(self):
+        times, errors = self.trace(-4e-12, 300e-12, 100e-9, cycles=400)
+        offset, tail, tau, drift = measure.settling(times, errors, 96, 32)
+        self.assertAlmostEqual(offset, -4e-12, delta=0.05e-12)
+        self.assertLess(abs(tail), 0.01e-12)
+        # a slow tail: 20 ps left 350 ns before the end, falling with 342 ns
+        times, errors = self.trace(-10e-12, 60e-12, 342e-9, cycles=250)
+        offset, tail, tau, drift = measure.settling(times, errors, 96, 32)
+        expected = 60e-12 * math.exp(-times[-32] / 342e-9)
+        self.assertAlmostEqual(tail / expected, 1.0, delta=0.05)
+        self.assertGreater(tail, 2e-12)
+        self.assertLess(drift, 0)
+        # the same tail falling the other way has the other sign
+        _, rising, _, rising_drift = measure.settling(times, [-e for e in errors], 96, 32)
+        self.assertAlmostEqual(rising, -tail, delta=0.01e-12)
+        self.assertGreater(rising_drift, 0)
+
+    def test_flat_record_reads_as_settled(self):
+        # -1.3 ps with a 0.3 ps creep over the fit window and a 0.35 ps blip every fourth cycle
+        times = [k * self.period for k in range(300)]
+        errors = [-1.5e-12 + 0.3e-12 * k / 300 + (0.35e-12 if k % 4 == 0 else 0.0) for k in range(300)]
+        offset, tail, tau, drift = measure.settling(times, errors, 96, 32)
+        self.assertLess(abs(tail), 1.5e-12)
+        self.assertLess(abs(drift), 0.1e-12)
+
+    def test_too_few_cycles_fail(self):
+        times, errors = self.trace(0.0, 10e-12, 100e-9, cycles=50)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling(times, errors, 96, 32)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling(times, errors, 16, 32)
+        with self.assertRaises(measure.MeasureError):
+            measure.exponential_tail(times[:3], errors[:3])
+        with self.assertRaises(measure.MeasureError):
+            measure.exponential_tail(times, errors[:-1] + [float("nan")])
+
+    def test_settle_time(self):
+        times, errors = self.trace(2e-12, 400e-12, 100e-9, cycles=400)
+        settle, final = measure.settle_time(times, errors, 1e-12, 32)
+        # 400 exp(-t / 100 ns) falls to 1 ps after 100 ns ln 400 = 599 ns, within one cycle
+        self.assertAlmostEqual(settle, 100e-9 * math.log(400), delta=self.period)
+        self.assertAlmostEqual(final, 2e-12, delta=0.01e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(times[:100], errors[:100], 1e-12, 32)
+
+
 class Reading(unittest.TestCase):
     def test_figures(self):
         log = "noise\nf_low_ghz = 9.5\n  amplitude = -3.2e-1 \nnot = a number\n"

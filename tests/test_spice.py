@@ -38,6 +38,15 @@ class Runs(unittest.TestCase):
                 spice.run(broken.format(done=spice.DONE), folder)
 
 
+    def test_an_error_before_the_end_fails_but_not_one_after(self):
+        before = DIVIDER.replace("op\n", "op\necho \"error: injected\"\n")
+        after = DIVIDER.replace('echo "{done}"', 'echo "{done}"\necho "error: injected"')
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(spice.SimulationError):
+                spice.run(before.format(done=spice.DONE), folder)
+            self.assertIn("error: injected", spice.run(after.format(done=spice.DONE), folder))
+
+
 class Environment(unittest.TestCase):
     def test_outside_signoff_fails(self):
         saved = {name: os.environ.pop(name) for name in list(os.environ) if name.startswith("SIGNOFF_")}

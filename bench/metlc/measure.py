@@ -166,3 +166,94 @@ def value_at(time, value, instant):
             high = middle
     share = (instant - time[low]) / (time[high] - time[low])
     return value[low] + share * (value[high] - value[low])
+
+
+def integral(time, value, start, stop):
+    """Integral of value from start to stop by trapezoids; the span must lie inside the trace."""
+    _check_trace(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"span {start:.4e} to {stop:.4e} s does not lie inside the trace")
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = time[index - 1], time[index]
+        if right <= start or left >= stop:
+            continue
+        low, high = max(left, start), min(right, stop)
+        slope = (value[index] - value[index - 1]) / (right - left)
+        value_low = value[index - 1] + slope * (low - left)
+        value_high = value[index - 1] + slope * (high - left)
+        total += 0.5 * (value_low + value_high) * (high - low)
+    return total
+
+
+def exponential_tail(times, values, shortest=5e-9, longest=5e-6, steps=400):
+    """(offset, amplitude, tau) of values = offset + amplitude exp(-(t - t0) / tau), t0 the first time.
+
+    tau is searched on a log grid between shortest and longest, the other two by least squares.
+    """
+    if len(times) != len(values) or len(times) < 4:
+        raise MeasureError("an exponential fit needs at least four points")
+    for value in list(times) + list(values):
+        if not math.isfinite(value):
+            raise MeasureError("the fit's input holds a value that is not finite")
+    if not 0 < shortest < longest:
+        raise MeasureError("the time constant's search range is empty")
+    start = times[0]
+    best = None
+    for step in range(steps + 1):
+        tau = shortest * (longest / shortest) ** (step / steps)
+        basis = [math.exp(-(t - start) / tau) for t in times]
+        count = len(times)
+        sum_b, sum_bb = sum(basis), sum(b * b for b in basis)
+        sum_v, sum_bv = sum(values), sum(b * v for b, v in zip(basis, values))
+        determinant = count * sum_bb - sum_b * sum_b
+        if determinant <= 1e-12 * count * sum_bb:
+            continue
+        amplitude = (count * sum_bv - sum_b * sum_v) / determinant
+        offset = (sum_v - amplitude * sum_b) / count
+        residual = sum((v - offset - amplitude * b) ** 2 for v, b in zip(values, basis))
+        if best is None or residual < best[0]:
+            best = (residual, offset, amplitude, tau)
+    if best is None:
+        raise MeasureError("no time constant fits the points")
+    return best[1], best[2], best[3]
+
+
+SLOWEST_TAIL = 1e-6
+
+
+def settling(times, errors, fit_cycles, lock_cycles):
+    """How far a phase error is from settled at the start of its last lock_cycles.
+
+    Fits an exponential and an offset to the last fit_cycles errors. Returns (offset,
+    tail, tau, drift): tail is the fit's remaining transient at the start of the lock
+    window, drift the mean of the window's second half minus that of its first half.
+    """
+    if fit_cycles < lock_cycles or lock_cycles < 2:
+        raise MeasureError("the fit must span the lock window, which needs at least two cycles")
+    if len(errors) != len(times) or len(errors) < fit_cycles:
+        raise MeasureError(f"{len(errors)} cycles, fewer than the {fit_cycles} the fit needs")
+    fit_times, fit_errors = times[-fit_cycles:], errors[-fit_cycles:]
+    # On a record that has settled, a time constant far beyond the record lets the fit trade
+    # offset against amplitude on a trace of slope; the loop's slowest pole is well under 1 us.
+    offset, amplitude, tau = exponential_tail(fit_times, fit_errors, longest=SLOWEST_TAIL)
+    window = times[-lock_cycles]
+    tail = amplitude * math.exp(-(window - fit_times[0]) / tau)
+    half = lock_cycles // 2
+    last = errors[-lock_cycles:]
+    drift = sum(last[half:]) / (lock_cycles - half) - sum(last[:half]) / half
+    return offset, tail, tau, drift
+
+
+def settle_time(times, errors, band, final_cycles):
+    """Time from the first error to the first cycle after which every error stays within band of the final mean."""
+    if len(times) != len(errors) or len(errors) <= final_cycles:
+        raise MeasureError("too few cycles to find where the error settles")
+    final = sum(errors[-final_cycles:]) / final_cycles
+    outside = [index for index, error in enumerate(errors) if abs(error - final) > band]
+    if not outside:
+        return 0.0, final
+    last = outside[-1]
+    if last >= len(errors) - final_cycles:
+        raise MeasureError("the error is still outside its band within the final cycles")
+    return times[last + 1] - times[0], final

@@ -53,11 +53,14 @@ def run(deck, folder, name="run"):
         handle.write(log)
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with {result.returncode}")
-    for line in log.splitlines():
-        if FAILURE.search(line):
-            raise SimulationError(f"{path}: {line.strip()}")
     if DONE not in log:
         raise SimulationError(f"{path}: the deck did not finish")
+
+    # After the control section ngspice sets up the deck's own analysis line once
+    # more and can warn on its operating point; nothing we read comes from that.
+    for line in log[: log.index(DONE)].splitlines():
+        if FAILURE.search(line):
+            raise SimulationError(f"{path}: {line.strip()}")
     return log
 
 
