@@ -6,16 +6,16 @@ metlc is an integer-N charge-pump PLL on IHP SG13G2 that clocks a high-speed ADC
 Operation
 ---------
 
-The loop is a tri-state PFD, a cascode charge pump with a 5-bit current (code times 4 uA), a second-order passive filter (R1 14.5 kohm, C1 16 pF, C2 0.64 pF) and a V2I that sets the oscillator's tail current from the filter voltage. The window of the filter voltage is 0.35 to 0.80 V, and the V2I maps it to 2.5 to 5.0 mA of tail.
+The loop is a tri-state PFD, a cascode charge pump with a 5-bit current (code times 4 uA), a second-order passive filter (R1 14.5 kohm, C1 16 pF, C2 0.64 pF) and a V2I that sets the oscillator's tail current from the filter voltage. The window of the filter voltage is 0.35 to 0.80 V, and the V2I maps it to 1.7 to 3.0 mA of tail at tt (1.6 to 2.7 mA at ss, 1.9 to 3.4 mA at ff) through a tail mirror of ratio 3.
 
-The oscillator is a cross-coupled npn13G2 pair on a 0.6 nH coil (Q 11 at 10 GHz, outside the cells). Its varactors are hv PMOS devices with source and drain on the tank and the gate at a fixed bias, 0.70 V below vdd_osc at tt, taken from a diode-connected hv PMOS that follows the varactor's threshold. The tail current sets the swing and the swing sets how much of each cycle the varactors spend in inversion, so the frequency rises with the tail current. A 4-bit bank of cap_cmim units switched to vss by hv NMOS devices sets the band; a set bit puts its capacitors in, so the frequency falls as the band code rises. The bank's level shifters and drivers run from vdd_osc.
+The oscillator is a cross-coupled npn13G2 pair on a 0.6 nH coil (Q 11 at 10 GHz, outside the cells). Its varactors are hv PMOS devices with source and drain on the tank and the gate at a fixed bias, 0.70 V below vdd_osc at tt, taken from a diode-connected hv PMOS at 110 uA that follows the varactor's threshold and holds the node at 0.7 kohm. Its current comes from a 16 kohm rppd, so mirror noise stays off the node. The varactor is 15 rows of 20 fingers a side, and the schematic carries its n-well junction to the substrate with the substrate resistance. The tail current sets the swing and the swing sets how much of each cycle the varactors spend in inversion, so the frequency rises with the tail current. A 4-bit bank of cap_cmim units switched to vss by hv NMOS devices sets the band; a set bit puts its capacitors in, so the frequency falls as the band code rises. The bank's level shifters and drivers run from vdd_osc.
 
 The divider chain is an HBT CML divide-by-2 at 10 GHz with AC-coupled outputs into the 1.2 V domain, two sg13_lv CML divide-by-2 stages, a CML-to-CMOS converter and a TSPC divide-by-4 whose Gray state is brought out for the logic's frequency counter. Each output has a retiming CML gate, so enable and disable pass whole pulses, and a CML buffer into the sampler.
 
 Pins
 ----
 
-The core level, spice/pll_core.spice, has these pins. The logic that drives the codes is not built yet.
+The macro is spice/metlc.spice: the analog core (spice/pll_core.spice) with its control logic (rtl/, run through d_cosim in simulation).
 
 .. list-table::
    :header-rows: 1
@@ -26,58 +26,214 @@ The core level, spice/pll_core.spice, has these pins. The logic that drives the 
    * - ref
      - in
      - reference clock, 300 to 315 MHz, 1.2 V CMOS
-   * - enable
+   * - rst_n
      - in
-     - PFD enable
-   * - force[1:0]
+     - asynchronous reset, active low, released on the second clk_ctrl edge
+   * - reg_addr[2:0], reg_wdata[7:0], reg_we
      - in
-     - 00 normal, 01 both filter nodes at vmid, 10 vc1 at vmid and pump up, 11 vc1 at vmid and pump down
-   * - icp[4:0]
-     - in
-     - pump current, code times 4 uA
-   * - band[3:0]
-     - in
-     - oscillator band; the frequency falls as the code rises
-   * - out5g_en, out2g5_en
-     - in
-     - output enables, asynchronous
-   * - out5g_p/n, out2g5_p/n
+     - register port, taken on the rising clk_ctrl edge with reg_we high
+   * - reg_rdata[7:0]
      - out
-     - CML sampling clocks into 50 fF a side
+     - the register at reg_addr
    * - clk_ctrl
      - out
-     - reference divided by 4, the logic's clock
-   * - fdiv, q[1:0]
+     - reference divided by 4, the logic's and the register port's clock
+   * - lock, cal_fail
      - out
-     - divided clock and the divide-by-4's Gray state
+     - lock flag, calibration failure
+   * - out5g_p/n, out2g5_p/n
+     - out
+     - CML sampling clocks into 50 fF a side, gated off until lock
    * - vdd, vdd_osc, vss
      - supply
      - 1.2 V, 2.5 V, ground
 
-Closed loop
------------
+The core level has the logic's signals as pins: enable (PFD), force[1:0] (00 normal, 01 both filter nodes at vmid, 10 vc1 at vmid and pump up, 11 vc1 at vmid and pump down), icp[4:0] (pump current, code times 4 uA), band[3:0] (the frequency falls as the code rises), out5g_en and out2g5_en, and fdiv and q[1:0] (the divided clock and the divide-by-4's Gray state).
 
-The whole deck of schematic transistors, run for 0.8 us at a 2 ps maximum step, is projected to take far over 30 minutes a corner:
+Registers
+---------
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - 20 ns took
-     - 0.8 us projected
-   * - loop_slice bench at tt, first run
-     - 5.6 min
-     - 225 min
-   * - loop_slice bench at ss
-     - 5.3 min
-     - 213 min
-   * - loop_slice bench at tt, second run
-     - 4.2 min
-     - 167 min
+   * - address
+     - register
+     - bits
+     - reset
+   * - 0
+     - control
+     - 0 start (strobe, reads 0), 1 preset_start (strobe, reads 0), 2 auto_restart, 3 out5g_en, 4 out2g5_en
+     - 0x1C
+   * - 1
+     - band
+     - 4 override, 3:0 band
+     - 0x00
+   * - 2
+     - pump
+     - 5 override, 4:0 pump code
+     - 0x10
+   * - 3
+     - windows
+     - 3:0 search and lock window, 7:4 calibration window, each log2 of reference cycles, held to 6 to 12 on write
+     - 0x98
+   * - 4
+     - status (read)
+     - 0 lock, 1 cal_fail, 2 lock_lost (sticky until the next start), 3 busy
+     - 0x00
+   * - 5
+     - band result (read)
+     - 3:0 band in use, 0 until the first start
+     - 0x00
+   * - 6
+     - pump result (read)
+     - 4:0 pump code in use, 0 until the first start
+     - 0x00
+   * - 7
+     - none
+     - reads 0
+     - 0x00
 
-These slices ran with one to three other ngspice runs on the machine, which is why the two tt slices differ. Nearly all the time goes into evaluating about 500 PSP transistors at every time step, so the kit's flip-flops, the pump's code logic and the bank drivers cost as much as the oscillator does. The loop bench therefore uses the two-run form at every corner. The settling run keeps the reference buffer, PFD, pump, filter, V2I and bias as schematic transistors and replaces the oscillator and dividers with spice/osc_model.spice. That model loads the V2I with the oscillator's own tail diode and gate filter, and its frequency follows a parabola fitted to three transistor runs of the oscillator, V2I and bias at the same corner. The check run is ten reference cycles of the whole schematic deck, started from the settled control voltage with the reference 100 ps late; it counts the oscillator cycles in every fdiv period and checks that the pump moves C1 against the phase error. `make loop CORNER=tt` runs the whole deck for 0.8 us.
+Writes to addresses 4 to 7 are ignored. Start wins when start and preset_start are written together. The windows are latched at each start. In idle, after reset, the PFD is off, both outputs are gated off, and band and pump code follow their registers.
 
-Results of the loop bench, from `signoff run signoff/metlc.toml` (.ci/run in a clean clone, all three corners at once; schematics and, in the settling run, the fitted model):
+Start-up and lock
+-----------------
+
+A write of start runs the cold start. Times are for a 312.5 MHz reference and the default windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - state
+     - time
+   * - bias wait
+     - force 01, PFD off, band 8 or the override
+     - 1.02 us
+   * - band search, binary from band 8, four counts of 256 cycles
+     - force 01
+     - 4.25 us
+   * - neighbour count, the nearer band kept
+     - force 01
+     - 1.06 us
+   * - gain counts at code 3, pump up, down, then both nodes at vmid, 512 cycles each
+     - force 10, 11, 01
+     - 5.64 us
+   * - code from the slope of the parabola through the three counts at the target
+     - force 01
+     - 0.23 us
+   * - release
+     - force 00, PFD on
+     - about 12.2 us after the start
+   * - lock flag, outputs ungated
+     - the coherent phase within one count of its anchor for four windows of 256 cycles
+     - 3.3 us later
+   * - one band step when the up and down counts do not bracket the target
+     - repeat of the gain counts
+     - 3.8 us more
+
+The code is set so that the crossover Icp R1 Kv / (2 pi N) is fref/125, which puts the closed-loop -3 dB bandwidth near 3.7 MHz. cal_fail is set when no band brackets the target or the code would leave 1 to 31. It leaves the PFD off with force 01 and the outputs off until the next start, and auto_restart does not act on it.
+
+After lock the logic compares its coherent quarter-cycle phase (the fvco/8 count less 16 a clk_ctrl cycle, never cleared) with its value at lock. A change of more than two quarters is a cycle slip. It gates both outputs off, clears lock and sets lock_lost, and with auto_restart the cold start runs again. A change of one quarter is the counter's own dither near its sampling edge and is not a slip.
+
+A preset start skips the search and the calibration. It takes band and pump code from the registers, releases the force and enables the PFD on the clk_ctrl edge that takes the write. The loop bench uses it.
+
+The logic synthesises to 3381 cells of the kit's standard cells (53,855 um2, 490 flip-flops, no latch) with Yosys at the typical library. The flow (timing, routing) is not built yet.
+
+Loop model
+----------
+
+The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 15 and five control voltages, pump current at seven codes, filter, V2I into the tail, PFD, reference buffer and divider delays), fits the real-number models in model/, cold-starts the logic on them at five references and puts each locked point through the loop equations. Bandwidth and margin come from the full closed-loop transfer with C2, the tail pole and the loop delay (half a reference period, the PFD and the divider). Lock time runs from the start write until the phase error enters and stays within 20 ps, band search included. Figures are from the model fitted to schematic blocks (`signoff sim signoff/metlc.toml model`, runs final_tt, final_ss and final_ff, one worker).
+
+.. list-table::
+   :header-rows: 1
+
+   * - reference
+     - tt: band, code, vctrl
+     - tt: bandwidth, margin, lock
+     - ss: band, code, vctrl
+     - ss: bandwidth, margin, lock
+     - ff: band, code, vctrl
+     - ff: bandwidth, margin, lock
+   * - 300 MHz
+     - 10, 18, 0.652 V
+     - 3.81 MHz, 60.0 deg, 13.45 us
+     - 9, 20, 0.601 V
+     - 3.81 MHz, 59.4 deg, 13.46 us
+     - 11, 16, 0.623 V
+     - 3.69 MHz, 59.0 deg, 13.29 us
+   * - 312.5 MHz
+     - 5, 15, 0.561 V
+     - 3.96 MHz, 60.1 deg, 12.81 us
+     - 5, 18, 0.589 V
+     - 4.01 MHz, 59.3 deg, 12.54 us
+     - 6, 16, 0.653 V
+     - 3.82 MHz, 59.3 deg, 12.75 us
+   * - 315 MHz
+     - 4, 14, 0.533 V
+     - 3.93 MHz, 60.1 deg, 12.73 us
+     - 4, 16, 0.525 V
+     - 3.87 MHz, 59.5 deg, 12.84 us
+     - 5, 16, 0.649 V
+     - 3.92 MHz, 59.4 deg, 12.62 us
+   * - half a band step above vmid
+     - 5, 17, 0.666 V
+     - 3.93 MHz, 60.1 deg, 12.86 us
+     - 5, 19, 0.672 V
+     - 4.00 MHz, 59.3 deg, 13.06 us
+     - 5, 13, 0.541 V
+     - 3.82 MHz, 59.3 deg, 12.77 us
+   * - half a band step below vmid
+     - 6, 17, 0.665 V
+     - 3.84 MHz, 60.1 deg, 12.98 us
+     - 5, 16, 0.434 V
+     - 3.97 MHz, 59.4 deg, 12.92 us
+     - 6, 13, 0.542 V
+     - 3.75 MHz, 59.2 deg, 12.86 us
+   * - worst (rows loop_bandwidth, phase_margin, lock_time)
+     -
+     - 3.81 MHz, 60.0 deg, 13.45 us
+     -
+     - 3.81 MHz, 59.3 deg, 13.46 us
+     -
+     - 3.69 MHz, 59.0 deg, 13.29 us
+
+The margin is 60 degrees rather than the 63 first planned, because the V2I and the tail pole lag by 4.3 degrees at 2.5 MHz at tt (6.1 at ss) and the PFD and divider add 0.8 degrees of delay. With the planted fault lpf_c2_unsized (C2 left at 4 pF), the margin at tt falls to 36.4 degrees and the bandwidth to 3.20 MHz, while the calibration picks the same codes, since it measures Icp R1 at DC.
+
+When the gain counts miss the target, the band steps once and the counts repeat. The logic bench's retry case (tt fit) reaches 20 ps 16.8 us after the start write, with the lock flag at 19.75 us.
+
+Band and pump code are held once calibrated. The drift bench calibrates the model at -40 C and at 125 C (tt process) and checks each locked point at the other extreme with the codes held (run final_drift_tt, model fitted to schematic blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - row
+   * - least bandwidth
+     - 3.16 MHz (calibrated at -40 C, checked at 125 C)
+     - drift_bandwidth_low, at least 3 MHz
+   * - largest bandwidth
+     - 4.57 MHz (calibrated at 125 C, checked at -40 C)
+     - drift_bandwidth_high, at most 5 MHz
+   * - least margin
+     - 58.9 deg
+     - drift_phase_margin, at least 55 deg
+   * - locked vctrl
+     - 0.455 to 0.690 V
+     - drift_window_low and high, 0.35 to 0.80 V
+
+The logic bench's count_error case misses the plan's expectation of 8% around 3.8 MHz when a calibration count is forced by two counts: 4.17 MHz at tt, 3.45 and 4.42 MHz with the ss fit, 4.25 MHz with ff. It is on the pending list as a listed miss.
+
+Closed loop
+-----------
+
+The whole deck of schematic transistors, run for 0.8 us at a 2 ps maximum step, is projected to take far over 30 minutes a corner (20 ns slices of the loop_slice bench: 167 to 225 min at tt, 213 min at ss). The loop bench therefore uses the two-run form at every corner, with the logic in d_cosim in both runs.
+
+- The settling run keeps the reference buffer, PFD, pump, filter, V2I and bias as schematic transistors and replaces the oscillator and dividers with spice/osc_model.spice, whose frequency follows a parabola fitted to three runs of the schematic oscillator at the locked vctrl and 60 mV either side. The logic's preset start enables the PFD with fdiv about 390 ps ahead. The run goes on, 32 cycles at a time, until an exponential fitted to the error leaves under 2 ps of transient at the start of the last 32 cycles and the lock flag has risen.
+- The check run is the whole schematic deck through the metlc macro, started from the settled vctrl and vc1. The logic writes the band on clk_ctrl edge 3, and the preset start on edge 5 enables the PFD after the bank and the dividers have settled, with the reference moved so that fdiv leads by about 175 ps at the first compared pair. It runs for ten reference cycles, counts the oscillator cycles in every fdiv period and checks that the pump moves C1 against the error.
+- The model starts a phase step from each run's own band, code, vctrl, vc1 and first compared pair, and model_agreement is the worse of the two runs.
+
+Figures are schematic, from `signoff sim signoff/metlc.toml loop` runs s3_tt, s3_ss and s3_ff (one worker).
 
 .. list-table::
    :header-rows: 1
@@ -86,71 +242,56 @@ Results of the loop bench, from `signoff run signoff/metlc.toml` (.ci/run in a c
      - tt
      - ss
      - ff
-     - run
-   * - band, pump code
-     - 7, 12
-     - 5, 17
-     - 10, 12
-     - tuning runs (schematic oscillator, V2I and bias)
-   * - local gain at the preset
-     - 713 MHz/V
-     - 497 MHz/V
-     - 718 MHz/V
-     - tuning runs
-   * - preset vctrl
-     - 0.507 V
-     - 0.708 V
-     - 0.536 V
-     - tuning runs
-   * - starting phase error
-     - 572 ps
-     - 591 ps
-     - 560 ps
-     - settling run
-   * - phase error, last 32 cycles
-     - 9.3 ps
-     - 57.8 ps
-     - 0.8 ps
-     - settling run
-   * - mean phase error, last 32 cycles
-     - -8.0 ps
-     - -52.7 ps
-     - 0.8 ps
-     - settling run
-   * - oscillator cycles in each of 10 fdiv periods
+     - row
+   * - starting phase error (settling run)
+     - 387 ps
+     - 372 ps
+     - 393 ps
+     - loop_start, at least 300 ps
+   * - largest phase error, last 32 cycles (settling run)
+     - 1.5 ps
+     - 4.9 ps
+     - 0.6 ps
+     - lock_typical, lock_corners, at most 20 ps
+   * - model against transistors
+     - 6.5% (check run)
+     - 9.3% (settling run)
+     - 5.1% (settling run)
+     - model_agreement, at most 20%
+   * - oscillator cycles in each of 10 fdiv periods (check run)
      - 32
      - 32
      - 32
-     - check run (schematic)
-   * - phase error at the check run's first and last edge
-     - 222, 21 ps
-     - 241, 116 ps
-     - 209, -17 ps
-     - check run (schematic)
-   * - change of vc1 over the check run
-     - -11.7 mV
-     - -10.1 mV
-     - -12.9 mV
-     - check run (schematic)
-   * - power, both supplies
-     - 28.3 mW
-     - 29.4 mW
-     - 31.9 mW
-     - check run (schematic)
-   * - bench time
-     - 33 min
-     - 34 min
-     - 34 min
-     - whole bench, three corners at once
+     - check_count
+   * - pump moves C1 against the error (check run)
+     - yes
+     - yes
+     - yes
+     - check_correction
+   * - power, both supplies (check run)
+     - 26.3 mW
+     - 24.9 mW
+     - 29.8 mW
+     - power (tt), at most 40 mW
+   * - logic's lock flag at the end (settling, check)
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     -
+   * - bench CPU time (model stage, tuning, settling, check)
+     - 34.4 min (5.6, 3.3, 11.7, 13.8)
+     - 32.7 min (5.8, 2.7, 12.7, 11.6)
+     - 40.5 min (8.0, 4.1, 12.5, 15.9)
+     -
 
-At ss the phase error settles to a static offset near -50 ps, with the loop at 0.71 V and 125 C. It grows as the pump current falls (49.9 ps at code 19 in an earlier run, 57.8 ps at code 17), so a fixed charge of about 2.5 fC a cycle is out of balance. The pump's leakage into out and vc1 at that point is 0.25 nA and 15 pA (a DC run of cp at ss), which is far too small; the switches' charge injection at the top of the window is the next suspect.
+The lock detector needs 264 reference cycles from the enable, so the ten-cycle check run ends with the flag low. In the tt check run the dn pulses shrink from 337 to 294 ps while up stays at 169 ps, vctrl drops about 49 mV as the proportional step and vc1 3.7 mV, and the error falls from 175 to 134 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of the tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
 
-The lock transient of the settling run at tt is in lock_transient.png, drawn by plots/lock_transient.py from the phase_error.csv that the loop bench writes.
+The pump's net charge a reference cycle with ref_int and fdiv aligned at the PFD (charge bench, schematic reference buffer, PFD, pump, filter and V2I, code 8, worst of vctrl 0.35, 0.575 and 0.80 V) is 0.356 fC at tt, 0.099 fC at ss and 0.236 fC at ff (runs charge_tt, charge_ss, charge_ff; row pump_offset, at most 0.40 fC). At code 8 (32 uA) 0.356 fC is a static offset of 11 ps. The worst case at every corner is the top of the window.
 
 Oscillator
 ----------
 
-From the vco bench (signoff sim): every band at the two ends of the control window, with the V2I, the bias and the schematic HBT divider (with its first CML divider) as load.
+From the vco bench (`signoff sim signoff/metlc.toml vco`, runs vco_tt, vco_ss and vco_ff, schematic): every band at the two ends of the control window, with the V2I, the bias and the schematic HBT divider (with its first CML divider) as load, read over 4 to 6.5 ns after the start.
 
 .. list-table::
    :header-rows: 1
@@ -160,47 +301,117 @@ From the vco bench (signoff sim): every band at the two ends of the control wind
      - ss
      - ff
    * - lowest frequency (band 15 at 0.35 V)
-     - 9.04 GHz
-     - 8.73 GHz
-     - 9.37 GHz
+     - 9.064 GHz
+     - 9.002 GHz
+     - 9.150 GHz
    * - highest frequency (band 0 at 0.80 V)
-     - 11.20 GHz
-     - 10.83 GHz
-     - 11.52 GHz
+     - 10.651 GHz
+     - 10.697 GHz
+     - 10.613 GHz
    * - fine range, smallest
-     - 2.25%
-     - 1.40%
-     - 2.71%
+     - 2.20%
+     - 1.55%
+     - 2.74%
    * - smallest overlap of adjacent bands
-     - 72%
-     - 8.4%
-     - 123%
+     - 171%
+     - 80%
+     - 265%
    * - swing a side, least
-     - 0.136 V
-     - 0.102 V
-     - 0.149 V
+     - 0.146 V
+     - 0.115 V
+     - 0.179 V
    * - varactor source-gate voltage over a cycle
-     - 0.35 to 0.96 V
-     - 0.38 to 0.91 V
-     - 0.28 to 0.99 V
+     - 0.35 to 0.93 V
+     - 0.33 to 0.86 V
+     - 0.30 to 0.96 V
    * - bank switch gate, on and off
      - 2.50, 0.00 V
      - 2.38, 0.00 V
      - 2.63, 0.00 V
-   * - core Vce peak
-     - 1.68 V
-     - 1.61 V
-     - 1.74 V
-   * - core Vcb, least
-     - 0.17 V
-     - 0.24 V
-     - 0.10 V
+   * - core Vce peak, Vcb least
+     - 1.64, 0.18 V
+     - 1.56, 0.22 V
+     - 1.71, 0.13 V
    * - core base current
      - into the base
      - into the base
      - into the base
+   * - band change 15 to 0, to within 0.05%
+     - 5.6 ns
+     - 7.2 ns
+     - 4.5 ns
+   * - frequency change from the read window to 30 to 40 ns
+     - 0.030%
+     - 0.022%
+     - 0.031%
 
-Band steps near 10 GHz are 116 to 150 MHz at tt. The step from band 7 to band 8, where bit 3 switches, is about a third larger than its neighbours, and at ss that step and the narrower fine range leave only 8.4% of overlap.
+Band steps are about 0.9% and lie within 1.4% of the mean of their neighbours at every corner. The window-average gain of band 7 is about 610 MHz/V at tt, 445 at ss and 685 at ff. The read window starts while the frequency still relaxes with a time constant near 2.5 ns, so the overlap reads about 2 points higher than a read over 5 to 10 ns.
+
+Crossings
+---------
+
+`make crossings` runs each block's bench once at ss and -40 C, at ff and 125 C with both supplies at 0.95 of nominal, and at tt with the passives at wcs and at bcs (bench/crossings.py, 48 runs, about 84 CPU-min, outside CI). Every block works at every crossing, and every row that its bench feeds holds, except the outgate figure that the enable_pulse_5g row will read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss, -40 C
+     - ff, 125 C, low supply
+     - tt, wcs passives
+     - tt, bcs passives
+   * - vco: low, high, overlap
+     - 8.941, 10.684 GHz, 136%
+     - 9.235, 10.656 GHz, 200%
+     - 8.874, 10.579 GHz, 134%
+     - 9.272, 10.733 GHz, 215%
+   * - vco: band change, late drift
+     - 6.4 ns, 0.033%
+     - 5.2 ns, 0.033%
+     - 6.2 ns, 0.028%
+     - 5.0 ns, 0.029%
+   * - bias: pump and V2I bias drift
+     - 0.91%
+     - 0.66%
+     - 2.18%
+     - 0.67%
+   * - cp: code 16 over the window, mismatch
+     - 62.9 to 63.3 uA, 0.58%
+     - 64.7 to 65.9 uA, 1.94%
+     - 64.0 to 64.5 uA, 0.50%
+     - 64.0 to 64.7 uA, 0.77%
+   * - v2i: itail_ref at 0.35, 0.575, 0.80 V
+     - 200, 277, 359 uA
+     - 234, 317, 407 uA
+     - 196, 269, 346 uA
+     - 243, 331, 424 uA
+   * - div2_hbt: least output
+     - 246 mV
+     - 260 mV
+     - 278 mV
+     - 253 mV
+   * - div2_cml: swing at 5 GHz
+     - 453 mV
+     - 339 mV
+     - 462 mV
+     - 414 mV
+   * - div4_tspc: fdiv duty, edges
+     - 48.3%, 67/62 ps
+     - 50.3%, 51/50 ps
+     - 49.6%, 55/50 ps
+     - 49.6%, 51/47 ps
+   * - outgate: shortest 5 GHz pulse
+     - 68.9%
+     - 78.5%
+     - 83.9%
+     - 95.6%
+   * - outbuf: swing a side
+     - 0.165 V
+     - 0.161 V
+     - 0.184 V
+     - 0.201 V
+
+The outgate's slave flips on the undelayed clock's falling edge, which lands inside the gate's delayed high phase (ss, -40 C). It is on the pending list with the enable bench.
 
 Blocks
 ------
@@ -227,7 +438,7 @@ Block benches at tt (signoff sim), schematics. More corners are in the failure n
      - +177 mV, -178 mV
    * - v2i
      - itail_ref at 0.35, 0.575, 0.80 V
-     - 313, 467, 625 uA
+     - 217, 297, 381 uA
    * - bias
      - ib_cp over -40 to 125 C from 27 C
      - -0.9% to +0.1%
@@ -250,12 +461,12 @@ Block benches at tt (signoff sim), schematics. More corners are in the failure n
 Known shortfalls
 ----------------
 
-- At ss the loop settles on a static phase offset near -50 ps (lock_corners, open), and the bands overlap by only 8.4% of a step (band_overlap, open).
-
-- The 5 GHz output swing is 0.19 V single-ended, about half of what the buffer was sized for, because the gate cannot drive the buffer's large input pair. At ss the 5 GHz gate's shortest pulse falls to 74% of a half period.
+- With a calibration count forced by two, the calibrated bandwidth leaves the plan's 8% around 3.8 MHz (logic bench, count_error, a listed miss). One count step of the pump code is 5 to 7% near the calibrated codes, and at ss the force modes already span the control window.
+- The 5 GHz output swing is 0.19 V single-ended, about half of what the buffer was sized for, because the gate cannot drive the buffer's large input pair. The 5 GHz gate's shortest pulse falls to 69 to 84% of a half period at the crossings.
+- The settling run's behavioural oscillator is fitted 60 mV either side of the locked vctrl, and the transient from a 390 ps start reaches about 100 mV below it.
+- Band and pump code are checked with the codes held over temperature at tt only.
 - The PFD's pulse in lock is 171 ps rather than 150 ps, set by the kit flip-flop's clock-to-Q and reset-to-Q delays.
-- fdiv's edges reach 77 ps at ss against 60 ps.
-- The V2I's gain follows its resistor: -13% at ss and +20% at ff.
+- The V2I's gain follows its resistor, and its slope at 0.80 V is 25% above mid-window at ff and 125 C.
 
 Porting note
 ------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and who worked concrete cases through it by hand. A second review of the plan added cases S1 to S4. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test comes with a part that is not built yet, the row says so and the part is on signoff/pending.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and who worked concrete cases through it by hand. A second review of the plan added cases S1 to S4. The first loop's runs were then read at every corner (L1 to L7), and the plan as changed by the fixes was given, with the specification alone, to a reviewer who had not seen the project, who worked cases C1 to C10 through it by hand. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test comes with a part that is not built yet, the row says so and the part is on signoff/pending.
 
 First review
 ------------
@@ -19,22 +19,22 @@ First review
      - R1 14.5 kohm, C1 16 pF, C2 0.8 pF, 100 uA and 440 MHz/V cross at 3.0 MHz with 61 degrees and a -3 dB bandwidth of 4.9 MHz, since f3dB is about 1.6 fc at that margin.
      - blocking
      - Crossover lowered to 2.5 MHz with C2 = 0.64 pF: 3.8 MHz and 63 degrees.
-     - lpf holds 14.5 kohm, 16 pF and 0.64 pF (cp bench, force step of Icp R1). The loop bench sets the pump code for a 2.5 MHz crossover from the gain it measures (tests/test_measure.py checks that calculation). The model's bandwidth test on the old values comes with the model (pending).
+     - lpf holds 14.5 kohm, 16 pF and 0.64 pF (cp bench, force step of Icp R1). The loop bench sets the pump code for a 2.5 MHz crossover from the gain it measures (tests/test_measure.py checks that calculation). The logic bench's bandwidth case checks the model's -3 dB function against the closed form of the second-order loop and checks that C2, the tail pole and the delay each raise it. The model bench prints the bandwidth at every corner (loop_bandwidth).
    * - R2
      - Kv alone leaves R1, the MIM and the bias current uncorrected, so the bandwidth reaches 5.4 to 7 MHz at ss.
      - blocking
      - Calibrate the product Kv Icp R1 with the pump driving R1 against vc1 held at vmid.
-     - The pump's force modes are built and give vmid +-177 mV at code 3 (cp bench). The calibration and its model and logic cases come with the logic (pending).
+     - The pump's force modes are built and give vmid +-177 mV at code 3 (cp bench). The logic calibrates Icp R1 Kv through the force modes. The model bench at tt, ss and ff (loop_bandwidth, phase_margin), and the logic bench's count_error case with the counts forced by +-2.
    * - R3
      - Counts over 1024 cycles resolve Kv to only 12.7%.
      - serious
      - The count's low bits are the divide-by-4's Gray state q[1:0].
-     - div4_tspc brings out q[1:0] as a Gray code (div4_tspc bench counts sequence errors). The counter's resolution test comes with the logic (pending).
+     - div4_tspc brings out q[1:0] as a Gray code (div4_tspc bench counts sequence errors). The logic bench's resolution case puts the reference 1.5 counts of 1024 either side of the middle of two bands and checks that the search keeps the nearer band.
    * - R4
      - A binary search ends on the band above the target, which can need vctrl outside the window.
      - blocking
      - A neighbour count keeps the nearer band; the calibration counts must bracket the target.
-     - Logic bench over the reference range (pending). The loop bench chooses the band nearest the target at vmid from all sixteen.
+     - The logic bench's range case steps the reference over 300 to 315 MHz in eighths of a band step with the tt, ss and ff fits, and every locked vctrl must lie inside the window.
    * - R5
      - Range and overlap measured at 0.40 and 0.75 V read high.
      - blocking
@@ -49,7 +49,7 @@ First review
      - A 1 us bias wait leaves too little closed loop in the transistor run.
      - serious
      - Preset start: codes from the overrides, PFD enabled at once.
-     - The loop bench starts from preset codes with the PFD enabled at time zero and prints pfd_enable_ns. The logic-bench case comes with the logic (pending).
+     - The logic bench's preset case (PFD enabled on the edge that takes the write, codes from the registers). The loop bench's transistor runs use the logic's preset start through the metlc macro and print pfd_enable_ns.
    * - R8
      - The varactor bias came from the 1.2 V domain while the tank sits at vdd_osc, so Kv was near zero; bank switches tied to the tank never turned on.
      - blocking
@@ -58,8 +58,8 @@ First review
    * - R9
      - A loose lock detector flags a loop slipping at a band edge.
      - serious
-     - Lock from a never-cleared cumulative count difference; any slip is loss of lock.
-     - Logic bench cases (pending).
+     - Lock from a never-cleared cumulative count difference; a slip is loss of lock (refined by S2).
+     - The logic bench's cal_fail case (targets 0.3% beyond band 0 and band 15: cal_fail, no lock flag, outputs off), its slip case (one fdiv period swallowed in lock: lock cleared, outputs off, lock_lost held) and its stuck case (oscillator 0.1% off: no lock flag).
    * - R10
      - Vce of the core is over BVceo, and with a high-impedance base the base current reverses.
      - serious
@@ -81,20 +81,134 @@ Second review
    * - S1
      - Codes set at 27 C, then the chip warms to 125 C: a beta multiplier's current rises by a third, so the pump current, and with it the bandwidth, drifts out of 3 to 5 MHz, and the V2I offset moves the tail.
      - serious
-     - ib_cp and ib_v2i sum a PTAT and a CTAT current and hold within -0.9% to +0.1% from -40 to 125 C.
-     - bias bench at --at temp=-40 and 125 (ib_cp_ua, ib_v2i_ua). The model case that calibrates at one extreme and checks at the other comes with the model (pending).
+     - ib_cp and ib_v2i sum a PTAT and a CTAT current and hold within 1% from -40 to 125 C. vbias_var takes its current from an rppd rather than the beta multiplier.
+     - bias bench rows pump_bias_drift and v2i_bias_drift. The drift bench calibrates the model at -40 C and at 125 C, holds band and pump code, and checks bandwidth, margin and locked vctrl at the other extreme for every reference (rows drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin, drift_window_low, drift_window_high). Its first run on the earlier oscillator failed (the bands fell 2.5% over temperature), which led to the rppd-fed vbias_var.
    * - S2
      - In lock the fdiv counter changes next to the clk_ctrl sampling edge, so its reading dithers by one and a cycle slip is reported with none.
      - serious
-     - Compare a coherent quarter-cycle count with its value at lock, and call a slip only beyond two quarters.
-     - Logic bench with the sampling edge swept across the counter's transition (pending).
+     - The logic compares a coherent quarter-cycle count with its value at lock and calls a slip only beyond two quarters.
+     - The logic bench's sample_sweep case sweeps the sampling edge from 0 to 1000 ps past the counter's transition with 200 ps on q and 300 ps on the counter, and drifts it in lock: no false slip. The slip case shows a real slip is still caught.
    * - S3
      - q[1:0] and the upper count wrap at different times, so a sample in the gap reads four counts low and spoils the gain calibration.
      - serious
      - Two copies of the upper count half an fdiv period apart, chosen by q.
-     - Logic bench with delays and a swept sampling phase (pending).
+     - The logic bench's sample_sweep case. The planted fault logic_copy_select (the copy chosen by the inverted q[0]) fails logic_bench.
    * - S4
      - The calibration measures the chord over +-174 mV, but the loop runs on the local slope, up to 26% off near the edge of the window.
      - serious
      - A third count at vmid, a parabola through the three, and the code set from its slope at the target.
-     - The case holds for this oscillator, and more strongly: in the loop bench's tuning runs at ff (band 10) the local gain is 1030 MHz/V at 0.35 V, 650 at vmid and 270 at 0.80 V. The loop bench fits a parabola through vmid and vmid +-0.1 V and sets its pump code from the slope at the preset. The logic and model cases, with references that lock half a band step from vmid, come with the logic (pending).
+     - The logic bench's half_step case and the model bench, which cold-starts the fitted models at references half a band step either side of vmid, where the locked vctrl lies furthest from vmid (loop_bandwidth, phase_margin at every corner).
+
+Review of the first loop
+------------------------
+
+The first loop's runs at tt, ss and ff were read with their PFD outputs, vctrl and vc1 saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The check run started with dn high for 4.9 ns, about 235 fC that pulled vctrl from 0.507 to 0.296 V, so the error fell because the oscillator ran slow, not through the loop.
+     - serious
+     - Every transistor run holds the PFD off through the logic's enable until the oscillator and dividers have settled, and the logic's preset start enables it with fdiv leading by a set error. The model steps from each run's own start.
+     - Loop bench: check_start and the fdiv period check before the enable, loop_start, and model_agreement (the model's phase step against the settling and check runs at every corner).
+   * - L2
+     - At ss the settling run ended on an unsettled tail with a -53 ps error, with its tuning extrapolated outside the fitted points.
+     - serious
+     - The tuning runs sit at the locked vctrl and 60 mV either side. The settling run lasts until an exponential fit leaves under 2 ps of transient. The remaining offset came from the pump's replica buffer running out of headroom at ss (4.75 fC a cycle at 0.80 V), now a two-stage buffer.
+     - Loop bench (lock_corners at ss and ff, the settling criterion fails a run that has not settled). Charge bench row pump_offset at every corner.
+   * - L3
+     - The bands overlapped by 8.4% at ss, with the fine range 1.40% against 2.25% at tt and the bit-3 step a third larger than its neighbours.
+     - serious
+     - Unit-cell bank bits, wider switches, larger varactor, half of the V2I's bottom current from a flat offset, smaller step.
+     - vco bench, band_overlap at every corner (78% at ss), and make crossings.
+   * - L4
+     - The loop and vco benches started 4 ngspice workers each at three corners, 24 runs on 8 cores.
+     - moderate
+     - Benches run one deck at a time unless METLC_WORKERS says otherwise, and CI runs one signoff job a core.
+     - .ci/run prints the cores, the CPU time and the wall time, and the datasheet records them.
+   * - L5
+     - The varactors' n-well junction to the substrate, lossy through the substrate, is in neither the MOS model nor the extraction.
+     - serious
+     - ddnwpsub diodes sized from the well's area and perimeter for 15 rows of 20 fingers, with their substrate resistance, in the vco schematic.
+     - vco bench at tt, ss and ff (osc_low, osc_high, band_overlap, swing) and make crossings.
+   * - L6
+     - The 5 GHz output reaches 0.19 V a side, and the 5 GHz gate's shortest pulse is 74% of a half period at ss.
+     - serious
+     - Not built yet. Output gate and buffer to be mended at the cause.
+     - Output and enable benches (pending: duty_cycle, enable_pulse_5g).
+   * - L7
+     - The V2I's and tail mirror's noise is frequency noise up to the tail-gate filter, and the tank is about 175 ohm, not 410.
+     - serious
+     - Not built yet. The noise budget carries both from the simulated circuit.
+     - Noise budget (pending: jitter).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - Codes calibrated at ss and 125 C, then cooled to -40 C: the fine range left beyond the target is about 0.3%, and a few mV of drift between the vbias_var replica and the varactor, or of the V2I's Vgs, would take vctrl out of the window.
+     - serious
+     - The replica and the V2I were left as built, and the drift bench checks the case on the fitted model.
+     - The drift bench at tt (drift rows): calibrated at -40 C and at 125 C, checked at the other extreme for every reference including those half a band step from vmid, the locked vctrl stays within 0.455 to 0.690 V and the bandwidth within 3.16 to 4.57 MHz. At ss and ff the drift bench has not run: at ss and -40 C its divider-delay deck fails its operating point. Listed as review:C1.
+   * - C2
+     - The plan's lock-time budget counted two calibration counts where there are three, and a one-band retry at 300 MHz would then pass 20 us.
+     - serious
+     - The budget line is replaced by the model's cold starts: release at 12.2 us and the phase within 20 ps about 0.7 us later. A retry adds 3.8 us.
+     - The model bench's cold starts (lock_time at every corner, 13.3 to 13.6 us). The logic bench's retry case moves the oscillator 0.84 of a band step slow as the first gain count starts, so the counts miss the target and the band steps once: the phase is within 20 ps 16.8 us after the start write and the lock flag comes at 19.75 us (tt fit).
+   * - C3
+     - On a preset start the enable comes just after ref_int, so with fdiv lagging the PFD pairs the wrong edges and starts from a 2.8 ns lead rather than a 0.4 ns lag.
+     - serious
+     - The loop bench opens the PFD with fdiv leading, measures the first compared pair after the enable and starts the model's phase step from it. A user's preset start can begin anywhere within a reference period, which the tri-state PFD acquires.
+     - Loop bench: check_start at every corner, start_error_ps, and model_agreement from the measured first pair.
+   * - C4
+     - At the slow library the update of the chosen upper-count copy can take about 0.94 ns against the quarter fdiv period (0.79 ns at 315 MHz), so the copy is read while it changes and lock is lost falsely.
+     - serious
+     - Not built yet. The flow must bound the path from fdiv through the copies to the sampling flip-flops (about 0.5 ns at the slow corner), and a gate-level run with delays must sweep the sampling phase.
+     - Pending with the flow (setup_slack, hold_slack) and listed as review:C4.
+   * - C5
+     - Two copies of the upper count that count on their own would be offset by where reset is released.
+     - moderate
+     - Already so: the falling-edge copy is a register of the rising-edge copy.
+     - The logic bench's sample_sweep case and the planted fault logic_copy_select.
+   * - C6
+     - The settling run's behavioural oscillator was fitted over 60 mV either side of the locked vctrl, while the start moves vctrl by about 100 mV.
+     - moderate
+     - Still open. The tuning runs sit at the locked vctrl and 60 mV either side, and at tt vctrl falls to 0.457 V in the settling run against 0.561 V locked, so the lowest 44 mV of the transient runs on the extrapolated parabola.
+     - Loop bench, model_agreement (6.5% at tt, 9.3% at ss, 5.1% at ff). Listed as review:C6.
+   * - C7
+     - The drift rows run at tt only, and the bandwidth after calibration can sit near 3.3 MHz, so an 8% fall of Kv with temperature would fail 3 MHz.
+     - moderate
+     - The drift bench is to run at ss and ff outside CI. It has not run there yet.
+     - The drift rows at tt (least bandwidth 3.16 MHz, margin 58.9 deg). The ss and ff cases are not run yet and stand with C1 on the pending list.
+   * - C8
+     - vbias_var noise, 3.5 nV/rtHz at 6 GHz/V, is the largest line of the jitter budget (about 300 fs) and is missing from it.
+     - minor
+     - Not built yet. The noise budget carries vbias_var and the supply pushing through its replica.
+     - Pending with the budget (jitter).
+   * - C9
+     - The charge row runs at code 8 only, while the calibrated codes are 13 to 20.
+     - minor
+     - Still open. Code 8 gives the largest offset in time for a given charge, but the charge itself has not been measured at codes 13 to 20.
+     - Charge bench (pump_offset at code 8: 0.356 fC at tt, 0.099 at ss, 0.236 at ff). Listed as review:C9.
+   * - C10
+     - Figures of the plan that do not agree: Kv given as 530 and 610 MHz/V, an oscillator power line under its top-of-window value, the overlap and swing taken from older cuts.
+     - minor
+     - The datasheet quotes the benches' own figures, each with its run, and not the plan's estimates.
+     - vco bench (overlap, swing), loop bench (power).
+

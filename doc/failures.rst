@@ -6,7 +6,17 @@ Each note gives what failed, why, and what changed. The runs named are block ben
 Oscillator
 ----------
 
-- The first varactor, an hv PMOS with 5 um fingers, had a Q near 4 at 10 GHz, and the tank swing fell to a third of the coil's figure. The kit's model carries gate resistance along each finger and a bulk resistance under it. Fingers of 1 um at the minimum length of 0.45 um give a Q near 12 in inversion.
+- The first varactor, an hv PMOS with 5 um fingers, had a Q near 4 at 10 GHz, and the tank swing fell to a third of the coil's figure. Fingers of 1 um at the minimum length of 0.45 um helped less than expected. The kit's hv PMOS model lumps a 15 ohm gate resistance and 1 to 2 kohm of well and bulk resistance into each instance whatever its finger count, so one instance of 200 fingers had a Q of 2.5 in inversion, and with the core off the tank measured 146 ohm differential against the coil's 414 ohm. The varactor is now 15 rows of 20 fingers a side, one instance a row as a layout draws them, with a Q of 23 in inversion.
+- The bit-3 band step was a third larger than its neighbours (review finding L3). Each bit had one switch and one bias resistor, and the per-instance bulk resistance and the resistor's own capacitance made the off-state capacitance of the small bits relatively larger, so the bits ran 1 : 2.05 : 4.21 : 8.67. Bit k is now 2^k unit cells with a MIM sized for 2^k LSBs including its edge capacitance, 1 : 2.000 : 4.003 : 8.004 at tt, and every step lies within 1.4% of its neighbours' mean at every corner.
+- The fine range fell from 2.25% at tt to 1.40% at ss, and the bands overlapped by 8.4% there (L3). The V2I's whole output scaled with 1/R (-11% at ss), the bank switches' on-state Q fell to 8.8 at 125 C, and the varactor's C-V transition widens with temperature. Half of the V2I's bottom current now comes from a flat offset, the unit switch is wider (Q 13 at ss), the fixed MIMs are gone, the varactor grew to 300 fingers a side and the step is smaller. The smallest overlap at ss is 78%.
+- With the new varactor the old 2.5 to 5 mA tail would have swung 0.6 V a side at ff, well past Vcb = 0. The V2I now gives 1.7 to 3.0 mA of tail at tt with a mirror ratio of 3.
+- Cutting the V2I's output device from 280 to 120 um took most of the capacitance off its gate node, and the forcing loop peaked by 7 dB at ff. A 1.2 pF MIM from the gate to vdd and a 10 uA amplifier tail bring it to 1.2 dB at tt and 2.9 dB at ff.
+- The bench printed a reversed base current at ff because its mean ran over part of a cycle of a 0.3 V base swing. It now averages over whole cycles of the differential signal.
+- The tank frequency kept moving for 200 ns after a start or a band change, so a read over 5 to 10 ns was 0.19% high. The varactor gates take a charge that depends on the swing, and vbias_var, fed through 23 kohm into 3.3 pF, recovered with about 90 ns at 6 GHz/V. A 110 uA hv PMOS diode (0.7 kohm) now drives vbias_var directly and the node recovers in about 2 ns.
+- The first low-impedance vbias_var took its 100 uA from a mirror of the beta multiplier and brought the mirror's flicker noise onto the node (33 nV/rtHz at 1 MHz, about -77 dBc/Hz of phase noise at 1 MHz). Its current now comes from a 16 kohm rppd to vss (3.5 nV/rtHz at 1 MHz, .noise of the bias cell).
+- A band change took 30 to 35 ns, because the level shifter's 0.5 um hv PMOS charged the switch gates (2.4 pF for bit 3) and the unit resistors directly. Drivers of 2 um per unit after the level shifter bring it to 4.5 to 7.1 ns.
+- Taking the switch gate from the drain-bias node through an inverter made a latch, because the unit resistors load that node while the switches hold the drains low. Both nodes are now driven in parallel from the two sides of the level shifter.
+- The varactors' n-well junction to the substrate is in neither the MOS model nor the extraction (L5). It is now in the schematic as ddnwpsub diodes sized from the well's area and perimeter for 15 rows of 20 fingers, with 32 ohm and 830 ohm of substrate resistance. A diode with zero area stopped the operating point, because the model divides its series resistance by the area.
 - The first bank had 5 um wide switches on 42 fF units, a switch Q near 1, and the swing collapsed at the middle bands. The switch width was set from the on-state Q (about 15 at 10 GHz), and the unit shrunk to 29 fF so that the step came back to 1.2%.
 - With the varactor bias 0.5 V below vdd_osc the fine tuning ran the wrong way (frequency falling with tail current), and with 0.6 V it vanished. The transition sits near a source-gate voltage of 0.7 V, so the bias is now taken from a diode-connected hv PMOS replica that follows the varactor's threshold.
 - An hv NMOS tail mirror needed over 1.1 V of gate drive at 625 uA, more than a 1.2 V V2I can deliver. The emitters sit near 1.0 V, so an sg13_lv_nmos mirror with L = 0.5 um serves without a cascode.
@@ -34,6 +44,9 @@ Pump and filter
 - The replica buffer had 20 mV of offset at the bottom of the window. Longer input devices and narrower loads put its diode node at vmid.
 - Unequal steering switches left 3.9 mV of ripple in lock. Equal 6 um switches give 1.6 mV.
 - Skewed make-before-break drivers raised the charge per cycle in lock to about 1 fC, so the kit's gates drive the switches.
+- At ss the pump's replica buffer could not follow out above about 0.7 V (95 mV low at 0.80 V), because its PMOS diode load left the input device 16 mV of Vds. The up side's cascode node then slewed at every pulse and lost 4.75 fC a cycle at code 8 and 0.80 V, an offset of -148 ps, and most of the -53 ps that the first loop showed at ss (review finding L2). The buffer now has wide loads and a PMOS second stage with Miller compensation, and follows out within 2 mV over the window at every corner.
+- The one-stage buffer also had about 15 mV of systematic offset at the window's ends, because its input pair ran with drains 0.25 V apart in weak inversion. Both drains now sit together.
+- With the replica exact the net charge still moved with vctrl (-13 ps at 0.35 V to +19 ps at 0.80 V, code 8, tt). The kit's NOR2_1 and NAND2_1 gave the steering switches 100 ps edges, and each switch turns on where its gate crosses a threshold that follows out. Gates of twice the drive bring it to -0.1 to +10 ps.
 
 V2I and bias
 ------------
@@ -53,9 +66,36 @@ Output gates and buffers
 - The first pulse after rest came out at 93 to 96% of a half period. The gate's rest path is now small, so the output rests near the running clock's low level.
 - The 5 GHz output reaches only 0.19 V single-ended against about 0.4 V, because the gate cannot drive the large, offset-sized input pair of the buffer. Not fixed yet.
 
+Logic and models
+----------------
+
+- The first gain calculation synthesised to 1952 generic cells, with its own adders for each direction of the bisection and for the division. One adder with a conditional inversion, shared by the bisection and a non-restoring division, gives 1367.
+- Counts from a window's two end samples scattered the pump code by up to 1.3 codes. Sums of the coherent phase over the window's two halves resolve about a tenth of a count and bring the codes within 0.56 of the exact value.
+- The result registers first read the live pump code, 0x10 after reset, against 0x00 in the register table. They now read 0 until the first start.
+- Verilator rounds $realtime to the time unit inside a product, so the models' edge times came out in whole picoseconds. The models read it into a variable first.
+- Verilator orders `always @(x)` blocks as combinational logic, so a model could read a real value before the block that wrote it had run. The models use `initial forever @(...)` processes.
+- The first bandwidth function had the tail pole's phase with the wrong sign (3.34 against 3.55 MHz). The logic bench now checks the function against the closed form of the second-order loop and checks that C2, the tail pole and the delay each raise the bandwidth.
+- The logic enables the PFD on the clk_ctrl edge that takes a preset start, which comes just after a reference edge. With fdiv lagging, the PFD saw the reference a period ahead and the first phase-step runs pumped the wrong way for a whole period. The model's step mode and the loop bench now open the PFD with fdiv leading.
+- At ss one oscillator run found band 15 on two branches 2% apart for the same vctrl. The model bench now fails on a point that a cubic through the band's other points misses by over 0.3%. The oscillator of the current netlists runs on one branch.
+- The old oscillator's bank was not linear in 1/f^2, so a line in the band code missed bands by up to 0.35%. The fit now takes its band line from the bands the references can use.
+- The divider latency was first measured through the whole oscillator and divider chain, and at -40 C that deck's operating point failed. The chain is now driven with a sine of the tank's measured swing and frequency through 100 ohm a side, and agrees with the whole chain within 3 ps at tt.
+- The first drift case on the old oscillator failed: the bands fell 2.5% from -40 to 125 C against a fine range of 2.1 to 2.7%, so with codes held no vctrl reached the target. With the rppd-fed vbias_var of the current oscillator the locked vctrl stays within 0.50 to 0.64 V.
+- The count_error case of the logic bench fails on the fits of the current oscillator: with a calibration count forced by two, the bandwidth leaves 8% of 3.8 MHz (4.17 MHz at tt). Its gain is 575 MHz/V against 640 for the oscillator the earlier fit came from, so the counts between the force modes span only 34 to 41, and at ss test code 3 already drives vctrl to the window's edge. Three attempts missed at ss: counts over 1024 cycles (the fixed shift does not scale with the window, and the retry passed 20 us), test code 4 (force points outside the window), and 1024-cycle up and down counts with the search's vmid count (that count resolves only about one count at vmid, 0.4 of a code). The case stays as a listed miss.
+
 Benches
 -------
 
 - ngspice reads '>' inside a .control expression as a redirect, so a comparison was silently skipped while the bench still printed zero errors. The benches use gt, eq and ne, and the error counter was checked against a wrong table.
 - An aborted transient still gave a lock charge, because its measures ran on the partial waveform. The benches now check the last time point and compute figures from vectors.
 - The first loop deck saved v(xcore.fdiv), but fdiv is a port of the core and so a top-level node. ngspice refused the deck.
+- The loop bench's behavioural divider drove fdiv through a kit buf_2, whose slow edge delayed the PFD's flip-flop and showed a +9.6 ps offset at tt that the circuit does not have. The behavioural divider now drives fdiv and q through copies of div4_tspc's output inverters.
+- The reference buffer's divide-by-4, started with .ic on its outputs, fell back within 10 ps, because the kit flip-flop's output follows its slave latch. The latch nodes are set instead.
+- XSPICE vectors cannot hold node names with brackets, and a subcircuit's formal names are replaced by the actual ones, so each pin of the logic reaches its bridge through a 10 ohm wire to a plain internal node.
+- ngspice reports a `stop when` pause with the last error text it stored, which can be a convergence message from a step cut long before. The paused decks accept such lines only right after a stop.
+- ngspice sets the analysis up again after the .control block and may warn then, so the run check reads failure lines only up to the bench's DONE marker.
+- The first settling criterion let the fitted time constant run to 5 us, and on a settled record the fit traded offset against amplitude. The time constant is now held under 1 us.
+- The check run's reference alignment once made its second move inside the moved source's high span, which gave a 1.33 ns reference pulse with no edge. Each move is now made where the source is low before and after it.
+- The whole deck's operating point failed at tt with a 0.05 V tank kick in the VBIC instance of the core, while 0.04 to 0.1 V converged. The bench retries with the next kick.
+- With the settling run cut to the model's settling time, the ff run ended before the lock detector's 264 cycles and printed no lock flag. The run now also waits for the flag.
+- The pump's net charge a cycle is a 0.3 fC difference of two 5 to 7 fC pulses, so it depends on the step limit (0.86, 0.16, 0.32, 0.36 and 0.36 fC at 50, 20, 10, 5 and 2 ps). The charge bench runs at 5 ps.
+- The oscillator bench's read window was cut from 5 to 10 ns to 4 to 6.5 ns. The frequency still relaxes with about 2.5 ns there, so the overlap reads about 2 points high, which the late-drift row bounds.

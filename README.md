@@ -16,23 +16,25 @@ The oscillator and the HBT divider run from vdd_osc (2.5 V), everything else fro
 
 ## Results
 
-Every figure below comes from schematics (transistor level, with estimated wire loads); nothing is extracted yet. Each names its bench, run and corner. The loop and oscillator numbers are from `signoff run signoff/metlc.toml` as .ci/run makes it in a clean clone; doc/datasheet.rst lists every run.
+Every figure below comes from schematics (transistor level, with estimated wire loads) or from the model fitted to them; nothing is extracted yet. Each names its bench and corner, and doc/datasheet.rst lists the runs (`signoff sim` of that bench, one worker).
 
-| figure | value | limit | run |
-|---|---|---|---|
-| phase error, last 32 reference cycles | 9.26 ps | at most 20 ps | loop bench at tt, settling run: oscillator and dividers behavioural, fitted to the transistor oscillator at tt; reference buffer, PFD, pump, filter, V2I and bias as schematics |
-| starting phase error | 572 ps | at least 300 ps | the same run |
-| oscillator cycles in each fdiv period | 32 in all 10 periods | 32 | loop bench at tt, ten reference cycles of the whole schematic deck from lock |
-| sign of the correction | right | right | the same run |
-| power, both supplies, locked | 28.3 mW | at most 40 mW | the same run |
-| oscillator range | 9.04 to 11.20 GHz | 9.60 to 10.08 GHz covered | vco bench at tt, schematic divider as load |
-| smallest band overlap | 72% of a band step | at least 25% | the same run |
-| pump and V2I bias drift, -40 to 125 C | 0.9% | at most 5% | bias bench at tt |
-| phase error at ss and ff, last 32 cycles | 57.8 ps and 0.8 ps | at most 20 ps | loop bench at ss and ff, settling runs; ss is still open |
-| smallest band overlap at ss and ff | 8.4% and 123% | at least 25% | vco bench at ss and ff; ss is still open |
-| whole schematic loop, 0.8 us | projected 167 to 225 min (tt), 213 min (ss) | 30 min a corner | loop_slice bench, 20 ns at tt and ss |
+| figure | tt | ss | ff | limit | bench, source |
+|---|---|---|---|---|---|
+| closed-loop bandwidth, worst of five references | 3.81 MHz | 3.81 MHz | 3.69 MHz | 3 to 5 MHz | model, fitted to schematic blocks |
+| phase margin, worst | 60.0 deg | 59.3 deg | 59.0 deg | at least 55 deg | model |
+| lock time from cold start, worst | 13.45 us | 13.46 us | 13.29 us | at most 20 us | model, with the logic |
+| phase error, last 32 reference cycles | 1.5 ps | 4.9 ps | 0.6 ps | at most 20 ps | loop, settling run: behavioural oscillator and dividers, the rest schematic, logic in d_cosim |
+| starting phase error | 387 ps | 372 ps | 393 ps | at least 300 ps | the same run |
+| model against transistors, same phase step | 6.5% | 9.3% | 5.1% | at most 20% | loop, worse of the settling and check runs |
+| oscillator cycles in each fdiv period, sign of the correction | 32 in all 10, right | 32, right | 32, right | 32, right | loop, check run: the whole schematic deck through the metlc macro |
+| power, both supplies, locked | 26.3 mW | 24.9 mW | 29.8 mW | at most 40 mW (tt) | the same run |
+| oscillator range | 9.06 to 10.65 GHz | 9.00 to 10.70 GHz | 9.15 to 10.61 GHz | 9.60 to 10.08 GHz covered | vco, schematic divider as load |
+| smallest band overlap | 171% | 80% | 265% | at least 25% | vco |
+| pump net charge a cycle in lock, code 8 | 0.356 fC | 0.099 fC | 0.236 fC | at most 0.40 fC | charge, schematic |
+| bandwidth and window with codes held from -40 to 125 C | 3.16 to 4.57 MHz, 0.455 to 0.690 V | | | 3 to 5 MHz, 0.35 to 0.80 V | drift, model at tt |
+| logic bench failures, unknown outputs after reset | 0 (one listed miss), 0 | | | 0, 0 | logic, Verilator around the models and Icarus |
 
-The whole schematic deck takes far over 30 minutes a corner, so the loop bench uses the two-run form: the settling run with a behavioural oscillator and dividers fitted at the corner, and ten reference cycles of the whole deck from lock. `make loop` runs the whole deck for 0.8 us. The rows still open, and every part not built yet, are listed in signoff/pending.
+The whole schematic deck takes far over 30 minutes a corner (167 to 225 min projected at tt), so the loop bench uses the two-run form: a settling run with the oscillator and dividers behavioural, fitted at the corner, and ten reference cycles of the whole deck from lock. `make loop` runs the whole deck for 0.8 us. The rows still open, the listed misses and every part not built yet are in signoff/pending.
 
 ## Sign-off
 
@@ -40,12 +42,14 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Getting started
 
-A machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, xschem, `signoff`, Python 3 and make. Two commands do the rest:
+A machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, xschem, `signoff`, Verilator, Icarus Verilog, a C++ compiler, Python 3 and make. Two commands do the rest:
 
 ```
 make loop CORNER=tt     # netlists from the schematics, then the whole closed loop on transistors
 make test               # the tests of the measurement code and the set-up
 ```
+
+`make model CORNER=ss` refits the real-number models from the block benches at that corner, writes model/fit_ss.args and runs the logic bench on them. `python3 bench/logic.py --folder DIR` runs the logic's reset test and testbench alone, which needs Verilator 5 and Icarus Verilog (5.046 and 13 are used here). `make crossings` runs each block's bench at the crossings of the specification's ranges (about 84 CPU-minutes).
 
 `make loop` also takes a temperature and a supply as a share of nominal, as in `make loop CORNER=ss TEMP=125 SUPPLY=0.95`. The whole deck takes three to four hours a corner on one core. `.ci/run` is what CI runs: it installs what it needs, rebuilds every netlist and checks it against the committed one, runs `make test` and then `signoff run` on each configuration in signoff/.
 
@@ -54,8 +58,10 @@ make test               # the tests of the measurement code and the set-up
 | folder | holds |
 |---|---|
 | cells/ | xschem leaf cells and their netlists, written by `make netlists` |
-| spice/ | the core level (pll_core), the coil model, the sampler load and the behavioural oscillator of the settling run |
-| bench/ | block benches (ngspice decks) and the command benches vco and loop |
+| spice/ | the core level (pll_core), the macro (metlc, with the logic through d_cosim), the coil model, the sampler load and the behavioural oscillator of the settling run |
+| rtl/ | the control logic in SystemVerilog |
+| model/ | the block fits, the loop equations and the real-number SystemVerilog models |
+| bench/ | block benches (ngspice decks), the command benches (vco, loop, charge, logic) and the crossings script |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the set-up |
 | doc/ | datasheet, design review, design failures, plots and their generators |
