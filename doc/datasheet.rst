@@ -233,7 +233,7 @@ The whole deck of schematic transistors, run for 0.8 us at a 2 ps maximum step, 
 - The check run is the whole schematic deck through the metlc macro, started from the settled vctrl and vc1. The logic writes the band on clk_ctrl edge 3, and the preset start on edge 5 enables the PFD after the bank and the dividers have settled, with the reference moved so that fdiv leads by about 175 ps at the first compared pair. It runs for ten reference cycles, counts the oscillator cycles in every fdiv period and checks that the pump moves C1 against the error.
 - The model starts a phase step from each run's own band, code, vctrl, vc1 and first compared pair, and model_agreement is the worse of the two runs.
 
-Figures are schematic, from `signoff sim signoff/metlc.toml loop` runs s3_tt, s3_ss and s3_ff (one worker).
+Figures are schematic, from `signoff sim signoff/metlc.toml loop` runs s3_tt, s3_ss and s3_ff (one worker), and the sign-off run below gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -467,6 +467,11 @@ Known shortfalls
 - Band and pump code are checked with the codes held over temperature at tt only.
 - The PFD's pulse in lock is 171 ps rather than 150 ps, set by the kit flip-flop's clock-to-Q and reset-to-Q delays.
 - The V2I's gain follows its resistor, and its slope at 0.80 V is 25% above mid-window at ff and 125 C.
+
+Sign-off run
+------------
+
+`.ci/run` in a clean clone on an 8-core machine ran `signoff run signoff/metlc.toml` with one job a core and ended SIGNOFF OPEN, with every failing row on signoff/pending. The spec check took 40 min and the two planted faults 6 min (both caught). The whole run took 46 min of wall time and 199.7 CPU-minutes, so a 2-core machine needs about 100 min. The loop bench took 31.8, 31.9 and 33.1 CPU-minutes at tt, ss and ff (model stage 6.6 to 6.9, settling run 9.8 to 10.9, check run 11.0 to 13.8), and every figure of the loop, model, vco, charge, drift and logic benches came out the same as in the runs named above.
 
 Porting note
 ------------
