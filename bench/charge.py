@@ -19,8 +19,8 @@ SKEW_COUNTED = 4
 # it 11% low and 5 ps steps 2% low against 2 ps, so the step is held to 5 ps.
 MAX_STEP = "5p"
 
-# The calibration sets the pump code from the loop gain, and the code is lowest where
-# R1 and the oscillator gain are highest; the row holds the offset at that code.
+# Code 8 is half the nominal code and below every code the calibration picks, so a given
+# net charge leaves its largest static offset there.
 LOWEST_CODE = 8
 VMID = 0.575
 ENDS = [0.35, 0.80]
@@ -28,11 +28,6 @@ ENDS = [0.35, 0.80]
 PROBES = {"XMPU": (0, "probe_up"), "XMNU": (0, "probe_dn")}
 VECTORS = ["v(ref_int)", "v(fdiv)", "v(up)", "v(dn)", "v(out)", "v(vc1)", "v(xcp.rep)", "v(xcp.xp)", "v(xcp.xn)",
            "i(vfilter)", "i(v.xcp.vprobe_up)", "i(v.xcp.vprobe_dn)"]
-
-
-def bits(name, value, width):
-    return "".join(f"v{name}{bit} {name}{bit}_src 0 {{{'vdd' if value >> bit & 1 else 0}}}\nr{name}{bit} {name}{bit}_src {name}{bit} 100\n"
-                   for bit in range(width))
 
 
 def clock(name, node, delay):
@@ -54,16 +49,16 @@ xwclk clk_ctrl 0 cparasitic c=50f
 xwfdiv fdiv 0 cparasitic c=20f
 
 * CODES AND ENABLE
-""" + bits("icp", code, 5) + bits("force", 0, 2) + f"""venable enable_src 0 {{vdd}}
+""" + decks.code_bits("icp", code, 5) + decks.code_bits("force", 0, 2) + f"""venable enable_src 0 {{vdd}}
 renable enable_src enable 100
 
 xpfd ref_int fdiv enable up up_b dn dn_b vdd 0 pfd
 xcp up up_b dn dn_b icp4 icp3 icp2 icp1 icp0 force1 force0 ib_cp vmid out vc1 vdd 0 cp_probe
 
 * FILTER AND V2I
-* the 10 ohm keeps the ammeter out of a loop of capacitors
+* the wire's 10 ohm keeps the ammeter out of a loop of capacitors
 vfilter out sense 0
-rsense sense filter 10
+xwsense sense filter Rparasitic r=10
 xlpf filter vc1 0 lpf
 xv2i filter ib_v2i itail_ref vdd 0 v2i
 xtail itail_ref spare_fdiv spare_q1 spare_q0 vdd 0 osc_model

@@ -6,7 +6,7 @@ metlc is an integer-N charge-pump PLL on IHP SG13G2 that clocks a high-speed ADC
 Operation
 ---------
 
-The loop is a tri-state PFD, a cascode charge pump with a 5-bit current (code times 4 uA), a second-order passive filter (R1 14.5 kohm, C1 16 pF, C2 0.64 pF) and a V2I that sets the oscillator's tail current from the filter voltage. The window of the filter voltage is 0.35 to 0.80 V, and the V2I maps it to 1.7 to 3.0 mA of tail at tt (1.6 to 2.7 mA at ss, 1.9 to 3.4 mA at ff) through a tail mirror of ratio 3.
+The loop is a tri-state PFD, a cascode charge pump with a 5-bit current (code times 4 uA), a second-order passive filter (R1 14.5 kohm, C1 16 pF, C2 0.64 pF) and a V2I that sets the oscillator's tail current from the filter voltage. The window of the filter voltage is 0.35 to 0.80 V, and the V2I maps it to a tail reference of 217 to 381 uA at tt, which the oscillator's tail mirror (ratio 8) makes 1.7 to 3.0 mA of tail (1.6 to 2.7 mA at ss, 1.9 to 3.4 mA at ff). The V2I's output mirror was cut from a ratio of 7 to 3 for this window.
 
 The oscillator is a cross-coupled npn13G2 pair on a 0.6 nH coil (Q 11 at 10 GHz, outside the cells). Its varactors are hv PMOS devices with source and drain on the tank and the gate at a fixed bias, 0.70 V below vdd_osc at tt, taken from a diode-connected hv PMOS at 110 uA that follows the varactor's threshold and holds the node at 0.7 kohm. Its current comes from a 16 kohm rppd, so mirror noise stays off the node. The varactor is 15 rows of 20 fingers a side, and the schematic carries its n-well junction to the substrate with the substrate resistance. The tail current sets the swing and the swing sets how much of each cycle the varactors spend in inversion, so the frequency rises with the tail current. A 4-bit bank of cap_cmim units switched to vss by hv NMOS devices sets the band; a set bit puts its capacitors in, so the frequency falls as the band code rises. The bank's level shifters and drivers run from vdd_osc.
 
@@ -137,7 +137,7 @@ After lock the logic compares its coherent quarter-cycle phase (the fvco/8 count
 
 A preset start skips the search and the calibration. It takes band and pump code from the registers, releases the force and enables the PFD on the clk_ctrl edge that takes the write. The loop bench uses it.
 
-The logic synthesises to 3381 cells of the kit's standard cells (53,855 um2, 490 flip-flops, no latch) with Yosys at the typical library. The flow (timing, routing) is not built yet.
+The logic synthesises to 3381 cells of the kit's standard cells (53,855 um2, 490 flip-flops, no latch), from a Yosys run (read_slang, synth, mapping to the typical 1.2 V library) made outside CI and not kept. The flow (timing, routing) is not built yet.
 
 Loop model
 ----------
@@ -284,7 +284,7 @@ Figures are schematic, from `signoff sim signoff/metlc.toml loop` runs s3_tt, s3
      - 40.5 min (8.0, 4.1, 12.5, 15.9)
      -
 
-The lock detector needs 264 reference cycles from the enable, so the ten-cycle check run ends with the flag low. In the tt check run the dn pulses shrink from 337 to 294 ps while up stays at 169 ps, vctrl drops about 49 mV as the proportional step and vc1 3.7 mV, and the error falls from 175 to 134 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of the tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
+The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The lock detector needs 264 reference cycles from the enable, so the ten-cycle check run ends with the flag low. In the tt check run the dn pulses shrink from 337 to 294 ps while up stays at 169 ps, vctrl drops about 49 mV as the proportional step and vc1 3.7 mV, and the error falls from 175 to 134 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of the tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
 
 The pump's net charge a reference cycle with ref_int and fdiv aligned at the PFD (charge bench, schematic reference buffer, PFD, pump, filter and V2I, code 8, worst of vctrl 0.35, 0.575 and 0.80 V) is 0.356 fC at tt, 0.099 fC at ss and 0.236 fC at ff (runs charge_tt, charge_ss, charge_ff; row pump_offset, at most 0.40 fC). At code 8 (32 uA) 0.356 fC is a static offset of 11 ps. The worst case at every corner is the top of the window.
 
@@ -465,6 +465,7 @@ Known shortfalls
 - The 5 GHz output swing is 0.19 V single-ended, about half of what the buffer was sized for, because the gate cannot drive the buffer's large input pair. The 5 GHz gate's shortest pulse falls to 69 to 84% of a half period at the crossings.
 - The settling run's behavioural oscillator is fitted 60 mV either side of the locked vctrl, and the transient from a 390 ps start reaches about 100 mV below it.
 - Band and pump code are checked with the codes held over temperature at tt only.
+- The settling run's 20 ps step reads the static phase offset 2 to 3 ps low (see Closed loop).
 - The PFD's pulse in lock is 171 ps rather than 150 ps, set by the kit flip-flop's clock-to-Q and reset-to-Q delays.
 - The V2I's gain follows its resistor, and its slope at 0.80 V is 25% above mid-window at ff and 125 C.
 

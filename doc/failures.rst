@@ -9,7 +9,7 @@ Oscillator
 - The first varactor, an hv PMOS with 5 um fingers, had a Q near 4 at 10 GHz, and the tank swing fell to a third of the coil's figure. Fingers of 1 um at the minimum length of 0.45 um helped less than expected. The kit's hv PMOS model lumps a 15 ohm gate resistance and 1 to 2 kohm of well and bulk resistance into each instance whatever its finger count, so one instance of 200 fingers had a Q of 2.5 in inversion, and with the core off the tank measured 146 ohm differential against the coil's 414 ohm. The varactor is now 15 rows of 20 fingers a side, one instance a row as a layout draws them, with a Q of 23 in inversion.
 - The bit-3 band step was a third larger than its neighbours (review finding L3). Each bit had one switch and one bias resistor, and the per-instance bulk resistance and the resistor's own capacitance made the off-state capacitance of the small bits relatively larger, so the bits ran 1 : 2.05 : 4.21 : 8.67. Bit k is now 2^k unit cells with a MIM sized for 2^k LSBs including its edge capacitance, 1 : 2.000 : 4.003 : 8.004 at tt, and every step lies within 1.4% of its neighbours' mean at every corner.
 - The fine range fell from 2.25% at tt to 1.40% at ss, and the bands overlapped by 8.4% there (L3). The V2I's whole output scaled with 1/R (-11% at ss), the bank switches' on-state Q fell to 8.8 at 125 C, and the varactor's C-V transition widens with temperature. Half of the V2I's bottom current now comes from a flat offset, the unit switch is wider (Q 13 at ss), the fixed MIMs are gone, the varactor grew to 300 fingers a side and the step is smaller. The smallest overlap at ss is 78%.
-- With the new varactor the old 2.5 to 5 mA tail would have swung 0.6 V a side at ff, well past Vcb = 0. The V2I now gives 1.7 to 3.0 mA of tail at tt with a mirror ratio of 3.
+- With the new varactor the old 2.5 to 5 mA tail would have swung 0.6 V a side at ff, well past Vcb = 0. The V2I's output mirror went from a ratio of 7 to 3, so the tail is now 1.7 to 3.0 mA at tt through the unchanged tail mirror of 8.
 - Cutting the V2I's output device from 280 to 120 um took most of the capacitance off its gate node, and the forcing loop peaked by 7 dB at ff. A 1.2 pF MIM from the gate to vdd and a 10 uA amplifier tail bring it to 1.2 dB at tt and 2.9 dB at ff.
 - The bench printed a reversed base current at ff because its mean ran over part of a cycle of a 0.3 V base swing. It now averages over whole cycles of the differential signal.
 - The tank frequency kept moving for 200 ns after a start or a band change, so a read over 5 to 10 ns was 0.19% high. The varactor gates take a charge that depends on the swing, and vbias_var, fed through 23 kohm into 3.3 pF, recovered with about 90 ns at 6 GHz/V. A 110 uA hv PMOS diode (0.7 kohm) now drives vbias_var directly and the node recovers in about 2 ns.

@@ -33,11 +33,6 @@ class BlockError(Exception):
     """A block run gave a result that cannot be used."""
 
 
-def _bits(prefix, value, width):
-    return "".join(f"v{prefix}{bit} {prefix}{bit}_src 0 {{{'vdd' if value >> bit & 1 else 0}}}\n"
-                   f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 100\n" for bit in range(width))
-
-
 def _control(body):
     return f"""
 .control
@@ -101,7 +96,7 @@ rdn_b dn_b_src dn_b 100
 
 * CODE AND FORCE
 """)
-    lines.append(_bits("icp", 16, 5) + _bits("force", 0, 2))
+    lines.append(decks.code_bits("icp", 16, 5) + decks.code_bits("force", 0, 2))
     lines.append("""
 xcp up up_b dn dn_b icp4 icp3 icp2 icp1 icp0 force1 force0 ib_cp vmid pump vc1 vdd 0 cp
 vmeas pump out 0
@@ -310,7 +305,7 @@ venable enable 0 {vdd}
 xpfd ref_int fdiv enable up up_b dn dn_b vdd 0 pfd
 
 * PUMP AND FILTER AS LOAD, CODE 16
-""" + decks.BIAS_LINE + _bits("icp", 16, 5) + _bits("force", 0, 2) + f"""xcp up up_b dn dn_b icp4 icp3 icp2 icp1 icp0 force1 force0 ib_cp vmid vctrl vc1 vdd 0 cp
+""" + decks.BIAS_LINE + decks.code_bits("icp", 16, 5) + decks.code_bits("force", 0, 2) + f"""xcp up up_b dn dn_b icp4 icp3 icp2 icp1 icp0 force1 force0 ib_cp vmid vctrl vc1 vdd 0 cp
 xlpf vctrl vc1 0 lpf
 .ic v(vctrl)={VMID} v(vc1)={VMID}
 .save {saved}

@@ -370,3 +370,19 @@ class Edges(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CodeBits(unittest.TestCase):
+    def test_bits_in_order_with_their_source_resistance(self):
+        text = decks.code_bits("icp", 0b10010, 5)
+        self.assertIn("vicp1 icp1_src 0 {vdd}\nricp1 icp1_src icp1 100\n", text)
+        self.assertIn("vicp4 icp4_src 0 {vdd}\n", text)
+        self.assertIn("vicp0 icp0_src 0 {0}\n", text)
+        self.assertIn("vicp3 icp3_src 0 {0}\n", text)
+        self.assertEqual(text.count("\nr"), 5)
+
+    def test_a_code_that_does_not_fit_fails(self):
+        with self.assertRaises(ValueError):
+            decks.code_bits("icp", 32, 5)
+        with self.assertRaises(ValueError):
+            decks.code_bits("force", -1, 2)

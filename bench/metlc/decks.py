@@ -31,6 +31,14 @@ def band_bits(code, prefix="band"):
     return "".join(f"v{prefix}{bit} {prefix}{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n" for bit in range(4))
 
 
+def code_bits(prefix, value, width):
+    """A code's bits as rail sources through 100 ohm, as a bench drives a block's control pins."""
+    if not 0 <= value < 1 << width:
+        raise ValueError(f"{prefix} code {value} does not fit {width} bits")
+    return "".join(f"v{prefix}{bit} {prefix}{bit}_src 0 {{{'vdd' if value >> bit & 1 else 0}}}\n"
+                   f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 100\n" for bit in range(width))
+
+
 def oscillator(code):
     """Bias, V2I, oscillator, coil and the HBT divider with its first CML load."""
     return band_bits(code) + BIAS_LINE + f"""xv2i vctrl ib_v2i itail_ref vdd 0 v2i
