@@ -233,7 +233,7 @@ The whole deck of schematic transistors, run for 0.8 us at a 2 ps maximum step, 
 - The check run is the whole schematic deck through the metlc macro, started from the settled vctrl and vc1. The logic writes the band on clk_ctrl edge 3, and the preset start on edge 5 enables the PFD after the bank and the dividers have settled, with the reference moved so that fdiv leads by about 175 ps at the first compared pair. It runs for ten reference cycles, counts the oscillator cycles in every fdiv period and checks that the pump moves C1 against the error.
 - The model starts a phase step from each run's own band, code, vctrl, vc1 and first compared pair, and model_agreement is the worse of the two runs.
 
-Figures are schematic, from `signoff sim signoff/metlc.toml loop` runs s3_tt, s3_ss and s3_ff (one worker), and the sign-off run below gave the same.
+Figures are schematic, from the loop bench of the sign-off run below (`signoff run signoff/metlc.toml` in a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -250,11 +250,11 @@ Figures are schematic, from `signoff sim signoff/metlc.toml loop` runs s3_tt, s3
      - loop_start, at least 300 ps
    * - largest phase error, last 32 cycles (settling run)
      - 1.5 ps
-     - 4.9 ps
-     - 0.6 ps
+     - 4.8 ps
+     - 0.5 ps
      - lock_typical, lock_corners, at most 20 ps
    * - model against transistors
-     - 6.5% (check run)
+     - 6.7% (check run)
      - 9.3% (settling run)
      - 5.1% (settling run)
      - model_agreement, at most 20%
@@ -279,14 +279,14 @@ Figures are schematic, from `signoff sim signoff/metlc.toml loop` runs s3_tt, s3
      - 1, 0
      -
    * - bench CPU time (model stage, tuning, settling, check)
-     - 34.4 min (5.6, 3.3, 11.7, 13.8)
-     - 32.7 min (5.8, 2.7, 12.7, 11.6)
-     - 40.5 min (8.0, 4.1, 12.5, 15.9)
+     - 29.5 min (4.5, 3.2, 8.0, 13.8)
+     - 30.9 min (4.6, 3.2, 8.9, 14.2)
+     - 33.8 min (5.8, 2.5, 10.0, 15.5)
      -
 
-The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The lock detector needs 264 reference cycles from the enable, so the ten-cycle check run ends with the flag low. In the tt check run the dn pulses shrink from 337 to 294 ps while up stays at 169 ps, vctrl drops about 49 mV as the proportional step and vc1 3.7 mV, and the error falls from 175 to 134 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of the tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
+The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The lock detector needs 264 reference cycles from the enable, so the ten-cycle check run ends with the flag low. In the tt check run of an earlier loop bench run (s3_tt, read with its waveforms saved, before the macro's code lines lost their 1 kohm series resistors) the dn pulses shrink from 337 to 294 ps while up stays at 169 ps, vctrl drops about 49 mV as the proportional step and vc1 3.7 mV, and the error falls from 175 to 134 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of that run's tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
 
-The pump's net charge a reference cycle with ref_int and fdiv aligned at the PFD (charge bench, schematic reference buffer, PFD, pump, filter and V2I, code 8, worst of vctrl 0.35, 0.575 and 0.80 V) is 0.356 fC at tt, 0.099 fC at ss and 0.236 fC at ff (runs charge_tt, charge_ss, charge_ff; row pump_offset, at most 0.40 fC). At code 8 (32 uA) 0.356 fC is a static offset of 11 ps. The worst case at every corner is the top of the window.
+The pump's net charge a reference cycle with ref_int and fdiv aligned at the PFD (charge bench, schematic reference buffer, PFD, pump, filter and V2I, code 8, worst of vctrl 0.35, 0.575 and 0.80 V) is 0.356 fC at tt, 0.099 fC at ss and 0.237 fC at ff (the sign-off run's charge bench; row pump_offset, at most 0.40 fC). At code 8 (32 uA) 0.356 fC is a static offset of 11 ps. The worst case at every corner is the top of the window.
 
 Oscillator
 ----------
@@ -472,7 +472,7 @@ Known shortfalls
 Sign-off run
 ------------
 
-`.ci/run` in a clean clone on an 8-core machine ran `signoff run signoff/metlc.toml` with one job a core and ended SIGNOFF OPEN, with every failing row on signoff/pending. The spec check took 40 min and the two planted faults 6 min (both caught). The whole run took 46 min of wall time and 199.7 CPU-minutes, so a 2-core machine needs about 100 min. The loop bench took 31.8, 31.9 and 33.1 CPU-minutes at tt, ss and ff (model stage 6.6 to 6.9, settling run 9.8 to 10.9, check run 11.0 to 13.8), and every figure of the loop, model, vco, charge, drift and logic benches came out the same as in the runs named above.
+`.ci/run` in a clean clone on an 8-core machine ran `signoff run signoff/metlc.toml` with one job a core and ended SIGNOFF OPEN, with every failing row on signoff/pending. The spec check took 39 min and the two planted faults 6 min (both caught). The whole run took 44 min of wall time and 176.9 CPU-minutes, so a 2-core machine needs about 90 min. The loop bench took 29.5, 30.9 and 33.8 CPU-minutes at tt, ss and ff (model stage 4.5 to 5.8, settling run 8.0 to 10.0, check run 13.8 to 15.5).
 
 Porting note
 ------------

@@ -190,7 +190,7 @@ Review of the changed plan
      - The settling run's behavioural oscillator was fitted over 60 mV either side of the locked vctrl, while the start moves vctrl by about 100 mV.
      - moderate
      - Still open. The tuning runs sit at the locked vctrl and 60 mV either side, and at tt vctrl falls to 0.457 V in the settling run against 0.561 V locked, so the lowest 44 mV of the transient runs on the extrapolated parabola.
-     - Loop bench, model_agreement (6.5% at tt, 9.3% at ss, 5.1% at ff). Listed as review:C6.
+     - Loop bench, model_agreement (6.7% at tt, 9.3% at ss, 5.1% at ff). Listed as review:C6.
    * - C7
      - The drift rows run at tt only, and the bandwidth after calibration can sit near 3.3 MHz, so an 8% fall of Kv with temperature would fail 3 MHz.
      - moderate
@@ -205,7 +205,7 @@ Review of the changed plan
      - The charge row runs at code 8 only, while the calibrated codes are 13 to 20.
      - minor
      - Still open. Code 8 gives the largest offset in time for a given charge, but the charge itself has not been measured at codes 13 to 20.
-     - Charge bench (pump_offset at code 8: 0.356 fC at tt, 0.099 at ss, 0.236 at ff). Listed as review:C9.
+     - Charge bench (pump_offset at code 8: 0.356 fC at tt, 0.099 at ss, 0.237 at ff). Listed as review:C9.
    * - C10
      - Figures of the plan that do not agree: Kv given as 530 and 610 MHz/V, an oscillator power line under its top-of-window value, the overlap and swing taken from older cuts.
      - minor

@@ -16,21 +16,21 @@ The oscillator and the HBT divider run from vdd_osc (2.5 V), everything else fro
 
 ## Results
 
-Every figure below comes from schematics (transistor level, with estimated wire loads) or from the model fitted to them; nothing is extracted yet. Each names its bench and corner. They are the figures of `signoff run signoff/metlc.toml` as .ci/run makes it in a clean clone (46 min of wall time and 199.7 CPU-minutes on 8 cores), and doc/datasheet.rst lists the runs.
+Every figure below comes from schematics (transistor level, with estimated wire loads) or from the model fitted to them; nothing is extracted yet. Each names its bench and corner. They are the figures of `signoff run signoff/metlc.toml` as .ci/run makes it in a clean clone (44 min of wall time and 176.9 CPU-minutes on 8 cores), and doc/datasheet.rst lists the runs.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
 | closed-loop bandwidth, worst of five references | 3.81 MHz | 3.81 MHz | 3.69 MHz | 3 to 5 MHz | model, fitted to schematic blocks |
 | phase margin, worst | 60.0 deg | 59.3 deg | 59.0 deg | at least 55 deg | model |
 | lock time from cold start, worst | 13.45 us | 13.46 us | 13.29 us | at most 20 us | model, with the logic |
-| phase error, last 32 reference cycles | 1.5 ps | 4.9 ps | 0.6 ps | at most 20 ps | loop, settling run: behavioural oscillator and dividers, the rest schematic, logic in d_cosim |
+| phase error, last 32 reference cycles | 1.5 ps | 4.8 ps | 0.5 ps | at most 20 ps | loop, settling run: behavioural oscillator and dividers, the rest schematic, logic in d_cosim |
 | starting phase error | 387 ps | 372 ps | 393 ps | at least 300 ps | the same run |
-| model against transistors, same phase step | 6.5% | 9.3% | 5.1% | at most 20% | loop, worse of the settling and check runs |
+| model against transistors, same phase step | 6.7% | 9.3% | 5.1% | at most 20% | loop, worse of the settling and check runs |
 | oscillator cycles in each fdiv period, sign of the correction | 32 in all 10, right | 32, right | 32, right | 32, right | loop, check run: the whole schematic deck through the metlc macro |
 | power, both supplies, locked | 26.3 mW | 24.9 mW | 29.8 mW | at most 40 mW (tt) | the same run |
 | oscillator range | 9.06 to 10.65 GHz | 9.00 to 10.70 GHz | 9.15 to 10.61 GHz | 9.60 to 10.08 GHz covered | vco, schematic divider as load |
 | smallest band overlap | 171% | 80% | 265% | at least 25% | vco |
-| pump net charge a cycle in lock, code 8 | 0.356 fC | 0.099 fC | 0.236 fC | at most 0.40 fC | charge, schematic |
+| pump net charge a cycle in lock, code 8 | 0.356 fC | 0.099 fC | 0.237 fC | at most 0.40 fC | charge, schematic |
 | bandwidth and window with codes held from -40 to 125 C | 3.16 to 4.57 MHz, 0.455 to 0.690 V | | | 3 to 5 MHz, 0.35 to 0.80 V | drift, model at tt |
 | logic bench failures, unknown outputs after reset | 0 (one listed miss), 0 | | | 0, 0 | logic, Verilator around the models and Icarus |
 
