@@ -62,3 +62,23 @@ model: netlists
 .PHONY: crossings
 crossings: netlists
 	$(PYTHON) bench/crossings.py $(if $(KEEP),--keep)
+
+# HBT divider layout: draw it, sign it off with its bench, then the loop bench on the extracted divider
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout layout-gds layout-extract
+layout-gds: check-env
+	@mkdir -p build/layout
+	@rm -f build/layout/div2_hbt.gds
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/$(KIT)/libs.tech/magic/$(KIT).magicrc layout/div2_hbt.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/div2_hbt.gds || { echo "error: magic wrote no build/layout/div2_hbt.gds" >&2; tail -n 20 build/layout/magic.log; exit 1; }
+
+# Magic's netlist has one device a finger; the benches simulate it with each
+# transistor's fingers merged back into one instance, which halves their run time
+layout-extract: netlists layout-gds
+	signoff extract -D extracted= signoff/div2_hbt.toml div2_hbt
+	$(PYTHON) layout/merge_fingers.py build/extracted/div2_hbt.spice build/layout/div2_hbt_extracted.spice
+
+layout: layout-extract
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/div2_hbt.gds doc/div2_hbt_layout.png
+	signoff run signoff/div2_hbt.toml
+	signoff sim signoff/metlc.toml loop --corner $(CORNER) --out build/layout/loop_$(CORNER)

@@ -60,14 +60,6 @@ C {devices/lab_pin.sym} -620 1400 0 0 {name=l26 lab=ibias}
 C {devices/lab_pin.sym} -580 1430 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} -580 1400 0 1 {name=l28 lab=vss}
 T {12 x 20 uA: follows 0.35 V at 10.6 GHz} -430 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -600 1600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -600 1570 0 1 {name=l29 lab=clk_p}
-C {devices/lab_pin.sym} -600 1630 0 1 {name=l30 lab=vss}
-T {clock route to both latches} -430 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -600 1800 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -600 1770 0 1 {name=l31 lab=clk_n}
-C {devices/lab_pin.sym} -600 1830 0 1 {name=l32 lab=vss}
-T {clock route to both latches} -430 1790 0 0 0.2 0.2 {}
 T {MASTER LATCH} 80 -200 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l33 lab=master_track}

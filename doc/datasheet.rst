@@ -1,7 +1,7 @@
 metlc datasheet
 ===============
 
-metlc is an integer-N charge-pump PLL on IHP SG13G2 that clocks a high-speed ADC. It multiplies a 312.5 MHz reference by 32 in an HBT LC oscillator and gives 5.0 and 2.5 GHz sampling clocks. This sheet is written by hand for now. Every figure names the bench and run that made it, and says whether it comes from schematics, a behavioural model or an extracted layout. No layout is drawn yet, so no figure is extracted.
+metlc is an integer-N charge-pump PLL on IHP SG13G2 that clocks a high-speed ADC. It multiplies a 312.5 MHz reference by 32 in an HBT LC oscillator and gives 5.0 and 2.5 GHz sampling clocks. This sheet is written by hand for now. Every figure names the bench and run that made it, and says whether it comes from schematics, a behavioural model or an extracted layout. The HBT divide-by-2 is drawn, and every bench that uses it simulates its extraction. The other blocks are schematics with estimated wire loads.
 
 Operation
 ---------
@@ -291,7 +291,7 @@ The pump's net charge a reference cycle with ref_int and fdiv aligned at the PFD
 Oscillator
 ----------
 
-From the vco bench (`signoff sim signoff/metlc.toml vco`, runs vco_tt, vco_ss and vco_ff, schematic): every band at the two ends of the control window, with the V2I, the bias and the schematic HBT divider (with its first CML divider) as load, read over 4 to 6.5 ns after the start.
+From the vco bench (`signoff sim signoff/metlc.toml vco`, runs vco_tt, vco_ss and vco_ff): every band at the two ends of the control window, with the V2I, the bias and the extracted HBT divider (with its first CML divider) as load, read over 4 to 6.5 ns after the start. The oscillator is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -301,13 +301,13 @@ From the vco bench (`signoff sim signoff/metlc.toml vco`, runs vco_tt, vco_ss an
      - ss
      - ff
    * - lowest frequency (band 15 at 0.35 V)
-     - 9.064 GHz
-     - 9.002 GHz
-     - 9.150 GHz
+     - 9.059 GHz
+     - 8.997 GHz
+     - 9.145 GHz
    * - highest frequency (band 0 at 0.80 V)
-     - 10.651 GHz
-     - 10.697 GHz
-     - 10.613 GHz
+     - 10.642 GHz
+     - 10.688 GHz
+     - 10.604 GHz
    * - fine range, smallest
      - 2.20%
      - 1.55%
@@ -345,12 +345,88 @@ From the vco bench (`signoff sim signoff/metlc.toml vco`, runs vco_tt, vco_ss an
      - 0.022%
      - 0.031%
 
-Band steps are about 0.9% and lie within 1.4% of the mean of their neighbours at every corner. The window-average gain of band 7 is about 610 MHz/V at tt, 445 at ss and 685 at ff. The read window starts while the frequency still relaxes with a time constant near 2.5 ns, so the overlap reads about 2 points higher than a read over 5 to 10 ns.
+The extracted divider lowers the band edges by 5 to 9 MHz against the schematic divider with its estimated wire loads, and leaves the overlap within 0.1 point. Band steps are about 0.9% and lie within 1.4% of the mean of their neighbours at every corner. The window-average gain of band 7 is about 610 MHz/V at tt, 445 at ss and 685 at ff. The read window starts while the frequency still relaxes with a time constant near 2.5 ns, so the overlap reads about 2 points higher than a read over 5 to 10 ns.
+
+HBT divider
+-----------
+
+div2_hbt is the one drawn block (layout/div2_hbt.tcl, a Magic script). The two latches and their emitter followers are placed symmetrically about the clock lines, with the master above and the slave below. The tank inputs and the bias diode enter from the left, which is the oscillator's side, and the level followers, the output pair and the two coupling capacitors sit on the right, toward the 1.2 V domain. vdd_osc runs as Metal3 straps along the top and bottom edges, and vss as Metal5 straps tied to a guard ring around every NMOS and to substrate straps beside the transistor rows. The cell is 98.4 um by 44.4 um (4369 um2). It passes the kit's DRC deck with no marker and matches its schematic in netgen (45 devices, 8 ports). The layout plot, doc/div2_hbt_layout.png, is drawn from the GDS by layout/plot.py.
+
+Every bench that uses div2_hbt simulates its extraction, which is Magic's capacitance-only netlist (`make layout-extract`). Magic gives one device a finger, 122 NMOS fingers in all, and they are merged back into the schematic's 8 instances by layout/merge_fingers.py, with their junction areas and perimeters summed. The merge leaves every extracted capacitor in place. One oscillator run (band 7 at 0.35 V, tt) took 37 s of CPU with the netlist finger by finger and 21 s merged, against 24 s with the schematic divider. The extracted clock lines carry 8.9 and 9.2 fF, against the 5 fF estimate that the schematic carried before the cell was drawn.
+
+The divider bench (`signoff sim signoff/div2_hbt.toml div2_hbt`, runs div_tt, div_ss and div_ff, extracted) drives the tank inputs with a sine around vdd_osc through 90 ohm a side and 25 fF of tank wire. It loads the outputs with the first CML divider, the 5 GHz output gate and 20 fF of route a side. The drive is 114 mV a side at every corner, which is the least tank swing that the vco bench finds over all corners (at ss; 146 mV at tt and 179 mV at ff). Duty is read over 20 output cycles from 9 ns, after the coupling capacitors have settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - duty at 9.60 and 10.08 GHz (row divider_duty, 48 to 52%)
+     - 49.90, 49.90%
+     - 49.84, 49.83%
+     - 49.93, 49.94%
+   * - output a side at 9.60 and 10.08 GHz
+     - 149, 144 mV
+     - 167, 161 mV
+     - 141, 137 mV
+   * - least drive that still divides by exactly 2
+     - 22.8 mV
+     - 28.5 mV
+     - 22.8 mV
+   * - least drive with 90% of the output
+     - 47.9 mV
+     - 47.9 mV
+     - 34.2 mV
+   * - vdd_osc current
+     - 2.80 mA
+     - 3.09 mA
+     - 2.77 mA
+
+The divider divides at a quarter of the least tank swing and keeps 90% of its output at 0.42 of it, at every corner. At ss the clock reaches the latches at only about 0.56 of the tank swing at 9.6 GHz, because the level-shift resistors and the clock pairs' input capacitance filter it. A 10 um MIM across each level-shift resistor would raise that to 0.82 and the 90% point to 0.42 of the least swing on the schematic at ss, where it is 0.6. It is not drawn, since the extracted divider already reaches 0.42.
+
+Outputs
+-------
+
+Each output is an outgate and an outbuf. In the gate a two-stage preamplifier (0.8 mA into 500 ohm, then 1.6 mA into 375 ohm) brings the divided clock to every latch and to the AND. The enable is compared with a 0.86 V reference in a static CML stage and then passes a master, a relay, a retiming latch and a slave, all on that one clock, so it changes only after the AND has seen its own clock fall and a late capture has three half periods to resolve. The AND sinks 1.6 mA into 250 ohm with its clock pair on top, and while the clock is low it takes the whole tail whatever the enable, so the gated level equals the running low level. The buffer is a 36 um pair at 1.6 mA into 250 ohm.
+
+The output bench drives the extracted divider from the same tank source as the divider bench (114 mV a side), with both CML dividers, the enabled gate, the buffer, the sampler and 20 fF of wire a side, and steps the input from 10.0 to 9.60 and 10.08 GHz without a phase jump. The enable bench runs both outputs from the real dividers and toggles each enable from a kit inverter every 4 1/40 periods at 5 GHz (2 1/40 at 2.5 GHz), so 20 enable and 20 disable edges fall at 20 phases of an output period. It measures every pulse after the first enable. Figures are from the runs f_output_tt, f_output_ss, f_output_ff, f_enable_tt, en_ss23 and en_ff23 (`signoff sim signoff/metlc.toml output` and `enable`, extracted divider, the rest schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - 5 GHz duty, worst of 9.60, 10.0 and 10.08 GHz (row duty_cycle)
+     - 49.60%
+     - 49.55%
+     - 49.43%
+   * - 5 GHz output a side
+     - 273 mV
+     - 224 mV
+     - 269 mV
+   * - shortest 5 GHz pulse through enable and disable (row enable_pulse_5g)
+     - 92.9%
+     - 92.7%
+     - 89.2%
+   * - shortest 2.5 GHz pulse (row enable_pulse_2g5)
+     - 98.5%
+     - 99.2%
+     - 97.3%
+   * - outgate and outbuf current, each output
+     - 5.63, 1.63 mA
+     - 5.53, 1.85 mA
+     - 5.65, 1.60 mA
+
+At ff the 5 GHz gate's slave settles with about 45 ps and runs into the next high phase, so its shortest pulse is 89.2%, short of the 90% row. Over 20 mismatch samples at tt (run mc20) 15 samples read 48.34 to 52.52%, and sample 14 is out of the row's 48 to 52%. Five samples give no figure, because their duty moves 0.21 to 0.28% between the bench's early and late windows at 10 GHz, against the 0.2% it accepts. In one traced sample of an earlier revision the preamplifier added 1.4% of duty error, the AND 0.85% and the buffer 0.45%, since the first stage sees the divider's slow edge (about 9 mV/ps). Both rows are on the pending list. The rework raised each output path from 2.87 to 7.26 mA at tt.
 
 Crossings
 ---------
 
-`make crossings` runs each block's bench once at ss and -40 C, at ff and 125 C with both supplies at 0.95 of nominal, and at tt with the passives at wcs and at bcs (bench/crossings.py, 48 runs, about 84 CPU-min, outside CI). Every block works at every crossing, and every row that its bench feeds holds, except the outgate figure that the enable_pulse_5g row will read.
+`make crossings` runs each block's bench once at ss and -40 C, at ff and 125 C with both supplies at 0.95 of nominal, and at tt with the passives at wcs and at bcs (bench/crossings.py, 48 runs, about 84 CPU-min, outside CI). Every block works at every crossing, and every row that its bench feeds holds, except the output gate's shortest pulse. The table is the run of the circuits before the output gate and buffer were reworked and before the divider was drawn. The reworked gate's block bench gives 81.6% at ss and -40 C and 84.0% at ff, 125 C and 1.14 V, and the enable bench at ss and -40 C gives 59.4% (5 GHz) and 44.0% (2.5 GHz), where the bias falls to about 60% of its tt current. That case is listed as crossing:enable_ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -411,8 +487,6 @@ Crossings
      - 0.184 V
      - 0.201 V
 
-The outgate's slave flips on the undelayed clock's falling edge, which lands inside the gate's delayed high phase (ss, -40 C). It is on the pending list with the enable bench.
-
 Blocks
 ------
 
@@ -442,9 +516,9 @@ Block benches at tt (signoff sim), schematics. More corners are in the failure n
    * - bias
      - ib_cp over -40 to 125 C from 27 C
      - -0.9% to +0.1%
-   * - div2_hbt
-     - divides 9.2 to 10.6 GHz at 0.1 to 0.3 V a side; current
-     - yes; 2.8 mA
+   * - div2_hbt (extracted)
+     - duty at 9.60 and 10.08 GHz with 114 mV a side; current
+     - 49.90%; 2.8 mA
    * - div2_cml
      - swing at 5.0 GHz in; duty; current
      - 443 mV; 50.0%; 1.22 mA
@@ -453,16 +527,18 @@ Block benches at tt (signoff sim), schematics. More corners are in the failure n
      - 53 ps and 49 ps; 0
    * - outgate
      - shortest 5 GHz and 2.5 GHz pulse through enable and disable
-     - 91.5% and 99.9% of a half period
+     - 94.3% and 99.1% of a half period
    * - outbuf
-     - duty; swing single-ended
-     - 49.9%; 0.19 V
+     - duty; swing a side; current
+     - 49.7%; 0.29 V; 1.60 mA
 
 Known shortfalls
 ----------------
 
 - With a calibration count forced by two, the calibrated bandwidth leaves the plan's 8% around 3.8 MHz (logic bench, count_error, a listed miss). One count step of the pump code is 5 to 7% near the calibrated codes, and at ss the force modes already span the control window.
-- The 5 GHz output swing is 0.19 V single-ended, about half of what the buffer was sized for, because the gate cannot drive the buffer's large input pair. The 5 GHz gate's shortest pulse falls to 69 to 84% of a half period at the crossings.
+- The 5 GHz gate's shortest pulse through enable and disable is 89.2% of a half period at ff, and it falls to 59% at ss and -40 C (enable bench).
+- Over 20 mismatch samples at tt the 5 GHz duty spreads from 48.3 to 52.5%, with one sample out of 48 to 52%, and five samples do not settle within the bench's window.
+- The 5 GHz output is 273 mV a side at tt, against about 0.4 V for a fully switched buffer.
 - The settling run's behavioural oscillator is fitted 60 mV either side of the locked vctrl, and the transient from a 390 ps start reaches about 100 mV below it.
 - Band and pump code are checked with the codes held over temperature at tt only.
 - The settling run's 20 ps step reads the static phase offset 2 to 3 ps low (see Closed loop).
@@ -482,4 +558,4 @@ The original is a 90 nm CMOS clock generator whose current-controlled ring oscil
 Area
 ----
 
-Not yet reported: no block is drawn.
+The drawn HBT divide-by-2 is 98.4 um by 44.4 um, 4369 um2 (signoff's lvs of signoff/div2_hbt.toml). The other blocks are not drawn, and no area is estimated for them yet.

@@ -141,8 +141,8 @@ The first loop's runs at tt, ss and ff were read with their PFD outputs, vctrl a
    * - L6
      - The 5 GHz output reaches 0.19 V a side, and the 5 GHz gate's shortest pulse is 74% of a half period at ss.
      - serious
-     - Not built yet. Output gate and buffer to be mended at the cause.
-     - Output and enable benches (pending: duty_cycle, enable_pulse_5g).
+     - The gate's AND now sinks 1.6 mA into 250 ohm, 0.4 V a side at the buffer's input, and the buffer runs 1.6 mA into 250 ohm (was 1.2 mA into 333 ohm), so it settles within a 5 GHz half period. The 5 GHz output is 273 mV a side at tt and 224 mV at ss. The gate and every latch of its flip-flop share one clock from a two-stage preamplifier, so the enable can change only after the AND has seen its own clock fall. Its shortest 5 GHz pulse at ss is 92.7% (was 74%). At ff it is 89.2%, still short by the slave's 45 ps settling, which stays on the pending list.
+     - Output bench (duty_cycle at every corner, duty_cycle_mismatch) and enable bench (enable_pulse_5g, enable_pulse_2g5 at every corner), both with the extracted divider. enable_pulse_5g at ff is listed as metlc:spec:enable_pulse_5g.
    * - L7
      - The V2I's and tail mirror's noise is frequency noise up to the tail-gate filter, and the tank is about 175 ohm, not 410.
      - serious

@@ -28,6 +28,15 @@ HBT divide-by-2
 - The latch swing doubled with 0.3 V of input and the holding pairs' Vbc reached 0.53 V. The clock pair kicked current into the drain capacitance of the tail sinks. A 600 ohm rppd between each tail and its sink fixed it.
 - The first cut drew 3.3 mA against 3 mA. Tails were cut to 0.5 mA and the output buffer to 0.7 mA.
 
+HBT divider layout
+------------------
+
+- Every current sink failed pSD.j in the kit's deck. With the bottom gate contact turned off, Magic's nmos generator puts its guard ring 0.22 um from the gates, where 0.30 um is needed. Both gate straps are kept, and sources and drains leave on two Metal3 bars.
+- The bias diode and the buffer sink had the same generator setting and failed the same rule, and the buffer sink's gate via broke V2.c1 because it was placed for an earlier version of that cell.
+- Wires of 0.4 um meeting 0.42 um via pads left small notches (M3.b, M4.b). Those wires are now 0.42 um wide.
+- A Metal1 tie from a ptap strap landed on R3's lower contact and shorted clk_sink_p to vss, which lvs reported and DRC also flagged (M1.b). The ties now stop short of the resistor column.
+- Via boxes under 0.2 um got no cut in the GDS that Magic writes, so every via box is 0.26 um.
+
 CML dividers, cml2cmos and TSPC
 -------------------------------
 
@@ -98,4 +107,6 @@ Benches
 - The whole deck's operating point failed at tt with a 0.05 V tank kick in the VBIC instance of the core, while 0.04 to 0.1 V converged. The bench retries with the next kick.
 - With the settling run cut to the model's settling time, the ff run ended before the lock detector's 264 cycles and printed no lock flag. The run now also waits for the flag.
 - The pump's net charge a cycle is a 0.3 fC difference of two 5 to 7 fC pulses, so it depends on the step limit (0.86, 0.16, 0.32, 0.36 and 0.36 fC at 50, 20, 10, 5 and 2 ps). The charge bench runs at 5 ps.
+- ngspice read the divider bench's loop word 9g60 as 9e9, since g is its giga suffix, and `wrdata waves_$tag.txt` as a variable named tag.txt. The bench loops over the frequencies, keeps each tag as a quoted string and writes `{$tag}`.
+- Vectors made with `let` are lost at each new transient, so a worst case carried across runs read empty. The divider bench carries it in `set` variables.
 - The oscillator bench's read window was cut from 5 to 10 ns to 4 to 6.5 ns. The frequency still relaxes with about 2.5 ns there, so the overlap reads about 2 points high, which the late-drift row bounds.
