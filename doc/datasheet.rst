@@ -142,7 +142,7 @@ The logic synthesises to 3381 cells of the kit's standard cells (53,855 um2, 490
 Loop model
 ----------
 
-The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 15 and five control voltages, pump current at seven codes, filter, V2I into the tail, PFD, reference buffer and divider delays), fits the real-number models in model/, cold-starts the logic on them at five references and puts each locked point through the loop equations. Bandwidth and margin come from the full closed-loop transfer with C2, the tail pole and the loop delay (half a reference period, the PFD and the divider). Lock time runs from the start write until the phase error enters and stays within 20 ps, band search included. Figures are from the model fitted to schematic blocks (`signoff sim signoff/metlc.toml model`, runs final_tt, final_ss and final_ff, one worker).
+The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 15 and five control voltages, pump current at seven codes, filter, V2I into the tail, PFD, reference buffer and divider delays), fits the real-number models in model/, cold-starts the logic on them at five references and puts each locked point through the loop equations. Bandwidth and margin come from the full closed-loop transfer with C2, the tail pole and the loop delay (half a reference period, the PFD and the divider). Lock time runs from the start write until the phase error enters and stays within 20 ps, band search included. Figures are from the model fitted to the blocks (schematics, with the extracted HBT divider), from the model bench of the sign-off run below.
 
 .. list-table::
    :header-rows: 1
@@ -155,53 +155,54 @@ The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 
      - ff: band, code, vctrl
      - ff: bandwidth, margin, lock
    * - 300 MHz
-     - 10, 18, 0.652 V
-     - 3.81 MHz, 60.0 deg, 13.45 us
-     - 9, 20, 0.601 V
-     - 3.81 MHz, 59.4 deg, 13.46 us
-     - 11, 16, 0.623 V
-     - 3.69 MHz, 59.0 deg, 13.29 us
+     - 9, 15, 0.498 V
+     - 3.82 MHz, 60.0 deg, 13.23 us
+     - 9, 20, 0.617 V
+     - 3.76 MHz, 59.5 deg, 13.67 us
+     - 11, 16, 0.634 V
+     - 3.61 MHz, 58.9 deg, 13.18 us
    * - 312.5 MHz
-     - 5, 15, 0.561 V
-     - 3.96 MHz, 60.1 deg, 12.81 us
-     - 5, 18, 0.589 V
-     - 4.01 MHz, 59.3 deg, 12.54 us
-     - 6, 16, 0.653 V
-     - 3.82 MHz, 59.3 deg, 12.75 us
+     - 5, 15, 0.573 V
+     - 3.89 MHz, 60.1 deg, 12.91 us
+     - 5, 18, 0.605 V
+     - 3.95 MHz, 59.4 deg, 13.01 us
+     - 6, 16, 0.666 V
+     - 3.74 MHz, 59.1 deg, 12.77 us
    * - 315 MHz
-     - 4, 14, 0.533 V
-     - 3.93 MHz, 60.1 deg, 12.73 us
-     - 4, 16, 0.525 V
-     - 3.87 MHz, 59.5 deg, 12.84 us
-     - 5, 16, 0.649 V
-     - 3.92 MHz, 59.4 deg, 12.62 us
+     - 4, 14, 0.544 V
+     - 3.85 MHz, 60.1 deg, 12.82 us
+     - 4, 17, 0.540 V
+     - 4.08 MHz, 59.3 deg, 12.98 us
+     - 5, 16, 0.662 V
+     - 3.83 MHz, 59.3 deg, 12.67 us
    * - half a band step above vmid
      - 5, 17, 0.666 V
-     - 3.93 MHz, 60.1 deg, 12.86 us
-     - 5, 19, 0.672 V
-     - 4.00 MHz, 59.3 deg, 13.06 us
+     - 3.91 MHz, 60.1 deg, 12.88 us
+     - 4, 15, 0.435 V
+     - 3.86 MHz, 59.5 deg, 12.62 us
      - 5, 13, 0.541 V
-     - 3.82 MHz, 59.3 deg, 12.77 us
+     - 3.81 MHz, 59.3 deg, 12.78 us
    * - half a band step below vmid
      - 6, 17, 0.665 V
-     - 3.84 MHz, 60.1 deg, 12.98 us
+     - 3.83 MHz, 60.1 deg, 12.99 us
      - 5, 16, 0.434 V
-     - 3.97 MHz, 59.4 deg, 12.92 us
-     - 6, 13, 0.542 V
-     - 3.75 MHz, 59.2 deg, 12.86 us
+     - 3.95 MHz, 59.4 deg, 12.95 us
+     - 6, 13, 0.541 V
+     - 3.74 MHz, 59.1 deg, 12.87 us
    * - worst (rows loop_bandwidth, phase_margin, lock_time)
      -
-     - 3.81 MHz, 60.0 deg, 13.45 us
+     - 3.82 MHz, 60.0 deg, 13.23 us
      -
-     - 3.81 MHz, 59.3 deg, 13.46 us
+     - 3.76 MHz, 59.3 deg, 13.67 us
      -
-     - 3.69 MHz, 59.0 deg, 13.29 us
+     - 3.61 MHz, 58.9 deg, 13.18 us
 
-The margin is 60 degrees rather than the 63 first planned, because the V2I and the tail pole lag by 4.3 degrees at 2.5 MHz at tt (6.1 at ss) and the PFD and divider add 0.8 degrees of delay. With the planted fault lpf_c2_unsized (C2 left at 4 pF), the margin at tt falls to 36.4 degrees and the bandwidth to 3.20 MHz, while the calibration picks the same codes, since it measures Icp R1 at DC.
+
+The margin is 60 degrees rather than the 63 first planned, because the V2I and the tail pole lag by 4.3 degrees at 2.5 MHz at tt (6.1 at ss) and the PFD and divider add 0.8 degrees of delay. With the planted fault lpf_c2_unsized (C2 left at 4 pF), the margin at tt falls to 36.5 degrees and the bandwidth to 3.21 MHz, while the calibration picks the same codes, since it measures Icp R1 at DC.
 
 When the gain counts miss the target, the band steps once and the counts repeat. The logic bench's retry case (tt fit) reaches 20 ps 16.8 us after the start write, with the lock flag at 19.75 us.
 
-Band and pump code are held once calibrated. The drift bench calibrates the model at -40 C and at 125 C (tt process) and checks each locked point at the other extreme with the codes held (run final_drift_tt, model fitted to schematic blocks).
+Band and pump code are held once calibrated. The drift bench calibrates the model at -40 C and at 125 C (tt process) and checks each locked point at the other extreme with the codes held (drift bench of the sign-off run below, model fitted to the blocks with the extracted divider).
 
 .. list-table::
    :header-rows: 1
@@ -210,16 +211,16 @@ Band and pump code are held once calibrated. The drift bench calibrates the mode
      - value
      - row
    * - least bandwidth
-     - 3.16 MHz (calibrated at -40 C, checked at 125 C)
+     - 3.15 MHz (calibrated at -40 C, checked at 125 C)
      - drift_bandwidth_low, at least 3 MHz
    * - largest bandwidth
-     - 4.57 MHz (calibrated at 125 C, checked at -40 C)
+     - 4.69 MHz (calibrated at 125 C, checked at -40 C)
      - drift_bandwidth_high, at most 5 MHz
    * - least margin
      - 58.9 deg
      - drift_phase_margin, at least 55 deg
    * - locked vctrl
-     - 0.455 to 0.690 V
+     - 0.454 to 0.693 V
      - drift_window_low and high, 0.35 to 0.80 V
 
 The logic bench's count_error case misses the plan's expectation of 8% around 3.8 MHz when a calibration count is forced by two counts: 4.17 MHz at tt, 3.45 and 4.42 MHz with the ss fit, 4.25 MHz with ff. It is on the pending list as a listed miss.
@@ -233,7 +234,7 @@ The whole deck of schematic transistors, run for 0.8 us at a 2 ps maximum step, 
 - The check run is the whole schematic deck through the metlc macro, started from the settled vctrl and vc1. The logic writes the band on clk_ctrl edge 3, and the preset start on edge 5 enables the PFD after the bank and the dividers have settled, with the reference moved so that fdiv leads by about 175 ps at the first compared pair. It runs for ten reference cycles, counts the oscillator cycles in every fdiv period and checks that the pump moves C1 against the error.
 - The model starts a phase step from each run's own band, code, vctrl, vc1 and first compared pair, and model_agreement is the worse of the two runs.
 
-Figures are schematic, from the loop bench of the sign-off run below (`signoff run signoff/metlc.toml` in a clean clone).
+Figures are from the loop bench of the sign-off run below (`signoff run signoff/metlc.toml` in a clean clone). The check run has the extracted HBT divider and the rest schematic, and the settling run has no HBT divider. Power rose from 26.3 to 37.1 mW at tt with the reworked output gates and buffers; at ff it is 40.9 mW, where the power row does not apply.
 
 .. list-table::
    :header-rows: 1
@@ -250,13 +251,13 @@ Figures are schematic, from the loop bench of the sign-off run below (`signoff r
      - loop_start, at least 300 ps
    * - largest phase error, last 32 cycles (settling run)
      - 1.5 ps
-     - 4.8 ps
-     - 0.5 ps
+     - 4.9 ps
+     - 0.4 ps
      - lock_typical, lock_corners, at most 20 ps
    * - model against transistors
      - 6.7% (check run)
-     - 9.3% (settling run)
-     - 5.1% (settling run)
+     - 9.2% (settling run)
+     - 5.0% (settling run)
      - model_agreement, at most 20%
    * - oscillator cycles in each of 10 fdiv periods (check run)
      - 32
@@ -269,9 +270,9 @@ Figures are schematic, from the loop bench of the sign-off run below (`signoff r
      - yes
      - check_correction
    * - power, both supplies (check run)
-     - 26.3 mW
-     - 24.9 mW
-     - 29.8 mW
+     - 37.1 mW
+     - 36.0 mW
+     - 40.9 mW
      - power (tt), at most 40 mW
    * - logic's lock flag at the end (settling, check)
      - 1, 0
@@ -279,9 +280,9 @@ Figures are schematic, from the loop bench of the sign-off run below (`signoff r
      - 1, 0
      -
    * - bench CPU time (model stage, tuning, settling, check)
-     - 29.5 min (4.5, 3.2, 8.0, 13.8)
-     - 30.9 min (4.6, 3.2, 8.9, 14.2)
-     - 33.8 min (5.8, 2.5, 10.0, 15.5)
+     - 55.9 min (9.9, 4.8, 17.5, 23.7)
+     - 57.5 min (10.2, 5.0, 19.1, 23.1)
+     - 64.8 min (11.5, 6.0, 17.8, 29.6)
      -
 
 The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The lock detector needs 264 reference cycles from the enable, so the ten-cycle check run ends with the flag low. In the tt check run of an earlier loop bench run (s3_tt, read with its waveforms saved, before the macro's code lines lost their 1 kohm series resistors) the dn pulses shrink from 337 to 294 ps while up stays at 169 ps, vctrl drops about 49 mV as the proportional step and vc1 3.7 mV, and the error falls from 175 to 134 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of that run's tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
@@ -291,7 +292,7 @@ The pump's net charge a reference cycle with ref_int and fdiv aligned at the PFD
 Oscillator
 ----------
 
-From the vco bench (`signoff sim signoff/metlc.toml vco`, runs vco_tt, vco_ss and vco_ff): every band at the two ends of the control window, with the V2I, the bias and the extracted HBT divider (with its first CML divider) as load, read over 4 to 6.5 ns after the start. The oscillator is schematic.
+From the vco bench in the sign-off run below: every band at the two ends of the control window, with the V2I, the bias and the extracted HBT divider (with its first CML divider) as load, read over 4 to 6.5 ns after the start. The oscillator is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +355,7 @@ div2_hbt is the one drawn block (layout/div2_hbt.tcl, a Magic script). The two l
 
 Every bench that uses div2_hbt simulates its extraction, which is Magic's capacitance-only netlist (`make layout-extract`). Magic gives one device a finger, 122 NMOS fingers in all, and they are merged back into the schematic's 8 instances by layout/merge_fingers.py, with their junction areas and perimeters summed. The merge leaves every extracted capacitor in place. One oscillator run (band 7 at 0.35 V, tt) took 37 s of CPU with the netlist finger by finger and 21 s merged, against 24 s with the schematic divider. The extracted clock lines carry 8.9 and 9.2 fF, against the 5 fF estimate that the schematic carried before the cell was drawn.
 
-The divider bench (`signoff sim signoff/div2_hbt.toml div2_hbt`, runs div_tt, div_ss and div_ff, extracted) drives the tank inputs with a sine around vdd_osc through 90 ohm a side and 25 fF of tank wire. It loads the outputs with the first CML divider, the 5 GHz output gate and 20 fF of route a side. The drive is 114 mV a side at every corner, which is the least tank swing that the vco bench finds over all corners (at ss; 146 mV at tt and 179 mV at ff). Duty is read over 20 output cycles from 9 ns, after the coupling capacitors have settled.
+The divider bench (`signoff run signoff/div2_hbt.toml` in the sign-off run below, extracted) drives the tank inputs with a sine around vdd_osc through 90 ohm a side and 25 fF of tank wire. It loads the outputs with the first CML divider, the 5 GHz output gate and 20 fF of route a side. The drive is 114 mV a side at every corner, which is the least tank swing that the vco bench finds over all corners (at ss; 146 mV at tt and 179 mV at ff). Duty is read over 20 output cycles from 9 ns, after the coupling capacitors have settled.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +392,7 @@ Outputs
 
 Each output is an outgate and an outbuf. In the gate a two-stage preamplifier (0.8 mA into 500 ohm, then 1.6 mA into 375 ohm) brings the divided clock to every latch and to the AND. The enable is compared with a 0.86 V reference in a static CML stage and then passes a master, a relay, a retiming latch and a slave, all on that one clock, so it changes only after the AND has seen its own clock fall and a late capture has three half periods to resolve. The AND sinks 1.6 mA into 250 ohm with its clock pair on top, and while the clock is low it takes the whole tail whatever the enable, so the gated level equals the running low level. The buffer is a 36 um pair at 1.6 mA into 250 ohm.
 
-The output bench drives the extracted divider from the same tank source as the divider bench (114 mV a side), with both CML dividers, the enabled gate, the buffer, the sampler and 20 fF of wire a side, and steps the input from 10.0 to 9.60 and 10.08 GHz without a phase jump. The enable bench runs both outputs from the real dividers and toggles each enable from a kit inverter every 4 1/40 periods at 5 GHz (2 1/40 at 2.5 GHz), so 20 enable and 20 disable edges fall at 20 phases of an output period. It measures every pulse after the first enable. Figures are from the runs f_output_tt, f_output_ss, f_output_ff, f_enable_tt, en_ss23 and en_ff23 (`signoff sim signoff/metlc.toml output` and `enable`, extracted divider, the rest schematic).
+The output bench drives the extracted divider from the same tank source as the divider bench (114 mV a side), with both CML dividers, the enabled gate, the buffer, the sampler and 20 fF of wire a side, and steps the input from 10.0 to 9.60 and 10.08 GHz without a phase jump. The enable bench runs both outputs from the real dividers and toggles each enable from a kit inverter every 4 1/40 periods at 5 GHz (2 1/40 at 2.5 GHz), so 20 enable and 20 disable edges fall at 20 phases of an output period. It measures every pulse after the first enable. Figures are from the benches output and enable in the sign-off run below (extracted divider, the rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +422,7 @@ The output bench drives the extracted divider from the same tank source as the d
      - 5.53, 1.85 mA
      - 5.65, 1.60 mA
 
-At ff the 5 GHz gate's slave settles with about 45 ps and runs into the next high phase, so its shortest pulse is 89.2%, short of the 90% row. Over 20 mismatch samples at tt (run mc20) 15 samples read 48.34 to 52.52%, and sample 14 is out of the row's 48 to 52%. Five samples give no figure, because their duty moves 0.21 to 0.28% between the bench's early and late windows at 10 GHz, against the 0.2% it accepts. In one traced sample of an earlier revision the preamplifier added 1.4% of duty error, the AND 0.85% and the buffer 0.45%, since the first stage sees the divider's slow edge (about 9 mV/ps). Both rows are on the pending list. The rework raised each output path from 2.87 to 7.26 mA at tt.
+At ff the 5 GHz gate's slave settles with about 45 ps and runs into the next high phase, so its shortest pulse is 89.2%, short of the 90% row. Over 20 mismatch samples at tt (the same run) 15 samples read 48.34 to 52.52%, and sample 14 is out of the row's 48 to 52%. Five samples give no figure, because their duty moves 0.21 to 0.28% between the bench's early and late windows at 10 GHz, against the 0.2% it accepts. In one traced sample of an earlier revision the preamplifier added 1.4% of duty error, the AND 0.85% and the buffer 0.45%, since the first stage sees the divider's slow edge (about 9 mV/ps). Both rows are on the pending list. The rework raised each output path from 2.87 to 7.26 mA at tt.
 
 Crossings
 ---------
@@ -548,7 +549,7 @@ Known shortfalls
 Sign-off run
 ------------
 
-`.ci/run` in a clean clone on an 8-core machine ran `signoff run signoff/metlc.toml` with one job a core and ended SIGNOFF OPEN, with every failing row on signoff/pending. The spec check took 39 min and the two planted faults 6 min (both caught). The whole run took 44 min of wall time and 176.9 CPU-minutes, so a 2-core machine needs about 90 min. The loop bench took 29.5, 30.9 and 33.8 CPU-minutes at tt, ss and ff (model stage 4.5 to 5.8, settling run 8.0 to 10.0, check run 13.8 to 15.5).
+`.ci/run` in a clean clone on an 8-core machine drew and extracted the divider, then ran `signoff run` on both configurations with one job a core. signoff/div2_hbt.toml ended SIGNOFF PASS (DRC, LVS, extraction, divider_duty at every corner, and the layout fault caught by lvs). signoff/metlc.toml ended SIGNOFF OPEN, with 27 of 34 spec items passed and every failing row on signoff/pending, and both of its planted faults caught (with lpf_c2_unsized the margin at tt falls to 36.5 degrees). The spec check took 79 min and the faults 12 min. The whole run took 97 min of wall time and 400.8 CPU-minutes, which is twice the aim of about 200. The same benches took 176.9 CPU-minutes in the previous run on another machine, where the unchanged settling run ran 1.8 times faster. The loop bench took 55.9, 57.5 and 64.9 CPU-minutes at tt, ss and ff, and the 20 mismatch samples of the output bench about 21. The CPU time is on the pending list as ci:cpu_time.
 
 Porting note
 ------------

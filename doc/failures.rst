@@ -73,7 +73,13 @@ Output gates and buffers
 - Latches clocked straight from the 0.2 V clock never turned fully off and the flip-flop was transparent. A 400 uA clock preamplifier now gives them 0.6 V.
 - Captures near the clock edge left the slave settling into the next high phase and shortened pulses. A front latch compares en with a fixed 0.86 V reference, and gives the capture half a period to resolve.
 - The first pulse after rest came out at 93 to 96% of a half period. The gate's rest path is now small, so the output rests near the running clock's low level.
-- The 5 GHz output reaches only 0.19 V single-ended against about 0.4 V, because the gate cannot drive the large, offset-sized input pair of the buffer. Not fixed yet.
+- The 5 GHz output reached only 0.19 V single-ended against about 0.4 V, because the gate could not drive the large, offset-sized input pair of the buffer, and the shortest 5 GHz pulse fell to 74% at ss (review finding L6). The slave flipped on the undelayed clock's falling edge, inside the AND's high phase, which a 1.5 kohm delay had pushed late. The delay is gone, a two-stage preamplifier clocks the AND and every latch, and the AND runs 1.6 mA into 250 ohm. The output is now 273 mV a side at tt, and the shortest pulse 92.7% at ss.
+- A rail-level clock on the latch clock pairs, with data pairs at 100 uA/um, left the tail at 0.15 to 0.25 V. The off clock device conducted, the latches stayed half open and moved in two steps, and the output carried partial pulses. The data pairs are 8 um and the clock comes from the preamplifier.
+- Comparing en inside the front latch put its track side 0.3 V below the hold side, so the track pair conducted during hold and the latch never regenerated. en now has its own static comparator.
+- A small q-side AND device with a 0.6 V q swing conducted while the clock crossed, and the duty read 46%. The device is full size and q swings 0.8 V.
+- With the q pair above the clock pair, and a cascode on the other side, the duty read 48.5%, because the q pair's 1 kohm node drooped. The clock pair is back on top.
+- A latch clock bus AC-coupled around vref reached only about 0.1 V at ff and was dropped.
+- xschem exited with code 10 and no message when two devices sat at the same coordinates.
 
 Logic and models
 ----------------
@@ -108,5 +114,6 @@ Benches
 - With the settling run cut to the model's settling time, the ff run ended before the lock detector's 264 cycles and printed no lock flag. The run now also waits for the flag.
 - The pump's net charge a cycle is a 0.3 fC difference of two 5 to 7 fC pulses, so it depends on the step limit (0.86, 0.16, 0.32, 0.36 and 0.36 fC at 50, 20, 10, 5 and 2 ps). The charge bench runs at 5 ps.
 - ngspice read the divider bench's loop word 9g60 as 9e9, since g is its giga suffix, and `wrdata waves_$tag.txt` as a variable named tag.txt. The bench loops over the frequencies, keeps each tag as a quoted string and writes `{$tag}`.
+- ngspice reads `set tag = 10g00` and `if $var = word` as numbers, so the output bench loops over numeric indices.
 - Vectors made with `let` are lost at each new transient, so a worst case carried across runs read empty. The divider bench carries it in `set` variables.
 - The oscillator bench's read window was cut from 5 to 10 ns to 4 to 6.5 ns. The frequency still relaxes with about 2.5 ns there, so the overlap reads about 2 points high, which the late-drift row bounds.

@@ -16,22 +16,26 @@ The oscillator and the HBT divider run from vdd_osc (2.5 V), everything else fro
 
 ## Results
 
-Every figure below comes from schematics (transistor level, with estimated wire loads) or from the model fitted to them; nothing is extracted yet. Each names its bench and corner. They are the figures of `signoff run signoff/metlc.toml` as .ci/run makes it in a clean clone (44 min of wall time and 176.9 CPU-minutes on 8 cores), and doc/datasheet.rst lists the runs.
+The HBT divide-by-2 is drawn (doc/div2_hbt_layout.png), and every bench that uses it simulates its extraction. The other blocks are schematics at transistor level with estimated wire loads, and the model is fitted to them. Each figure names its bench and corner. They are the figures of `signoff run` on signoff/metlc.toml and signoff/div2_hbt.toml as .ci/run makes it in a clean clone (97 min of wall time and 400.8 CPU-minutes on 8 cores, over the aim of about 200), and doc/datasheet.rst lists the runs.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth, worst of five references | 3.81 MHz | 3.81 MHz | 3.69 MHz | 3 to 5 MHz | model, fitted to schematic blocks |
-| phase margin, worst | 60.0 deg | 59.3 deg | 59.0 deg | at least 55 deg | model |
-| lock time from cold start, worst | 13.45 us | 13.46 us | 13.29 us | at most 20 us | model, with the logic |
-| phase error, last 32 reference cycles | 1.5 ps | 4.8 ps | 0.5 ps | at most 20 ps | loop, settling run: behavioural oscillator and dividers, the rest schematic, logic in d_cosim |
+| closed-loop bandwidth, worst of five references | 3.82 MHz | 3.76 MHz | 3.61 MHz | 3 to 5 MHz | model, fitted to the blocks (extracted divider, the rest schematic) |
+| phase margin, worst | 60.0 deg | 59.3 deg | 58.9 deg | at least 55 deg | model |
+| lock time from cold start, worst | 13.23 us | 13.67 us | 13.18 us | at most 20 us | model, with the logic |
+| phase error, last 32 reference cycles | 1.5 ps | 4.9 ps | 0.4 ps | at most 20 ps | loop, settling run: behavioural oscillator and dividers, the rest schematic, logic in d_cosim |
 | starting phase error | 387 ps | 372 ps | 393 ps | at least 300 ps | the same run |
-| model against transistors, same phase step | 6.7% | 9.3% | 5.1% | at most 20% | loop, worse of the settling and check runs |
-| oscillator cycles in each fdiv period, sign of the correction | 32 in all 10, right | 32, right | 32, right | 32, right | loop, check run: the whole schematic deck through the metlc macro |
-| power, both supplies, locked | 26.3 mW | 24.9 mW | 29.8 mW | at most 40 mW (tt) | the same run |
-| oscillator range | 9.06 to 10.65 GHz | 9.00 to 10.70 GHz | 9.15 to 10.61 GHz | 9.60 to 10.08 GHz covered | vco, schematic divider as load |
+| model against transistors, same phase step | 6.7% | 9.2% | 5.0% | at most 20% | loop, worse of the settling and check runs |
+| oscillator cycles in each fdiv period, sign of the correction | 32 in all 10, right | 32, right | 32, right | 32, right | loop, check run: the whole deck through the metlc macro, extracted divider, the rest schematic |
+| power, both supplies, locked | 37.1 mW | 36.0 mW | 40.9 mW | at most 40 mW (tt) | the same run |
+| oscillator range | 9.06 to 10.64 GHz | 9.00 to 10.69 GHz | 9.15 to 10.60 GHz | 9.60 to 10.08 GHz covered | vco, extracted divider as load |
 | smallest band overlap | 171% | 80% | 265% | at least 25% | vco |
+| divider duty at 9.60 and 10.08 GHz, least tank swing | 49.90% | 49.83% | 49.93% | 48 to 52% | div2_hbt (signoff/div2_hbt.toml), extracted |
+| 5 GHz output duty | 49.60% | 49.55% | 49.43% | 48 to 52% | output, extracted divider with schematic gate and buffer |
+| 5 GHz duty over 20 mismatch samples | 48.34 to 52.52% over 15, 5 unsettled | | | 48 to 52% | output, unmet (pending) |
+| shortest pulse through enable and disable, 5 and 2.5 GHz | 92.9%, 98.5% | 92.7%, 99.2% | 89.2%, 97.3% | at least 90% | enable, extracted divider; 5 GHz at ff unmet (pending) |
 | pump net charge a cycle in lock, code 8 | 0.356 fC | 0.099 fC | 0.237 fC | at most 0.40 fC | charge, schematic |
-| bandwidth and window with codes held from -40 to 125 C | 3.16 to 4.57 MHz, 0.455 to 0.690 V | | | 3 to 5 MHz, 0.35 to 0.80 V | drift, model at tt |
+| bandwidth and window with codes held from -40 to 125 C | 3.15 to 4.69 MHz, 0.454 to 0.693 V | | | 3 to 5 MHz, 0.35 to 0.80 V | drift, model at tt |
 | logic bench failures, unknown outputs after reset | 0 (one listed miss), 0 | | | 0, 0 | logic, Verilator around the models and Icarus |
 
 The whole schematic deck takes far over 30 minutes a corner (167 to 225 min projected at tt), so the loop bench uses the two-run form: a settling run with the oscillator and dividers behavioural, fitted at the corner, and ten reference cycles of the whole deck from lock. `make loop` runs the whole deck for 0.8 us. The rows still open, the listed misses and every part not built yet are in signoff/pending.
@@ -42,22 +46,23 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Getting started
 
-A machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, xschem, `signoff`, Verilator, Icarus Verilog, a C++ compiler, Python 3 and make. Two commands do the rest:
+A machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout's Python module (for the layout plot), `signoff`, Verilator, Icarus Verilog, a C++ compiler, Python 3 and make. Two commands do the rest:
 
 ```
 make loop CORNER=tt     # netlists from the schematics, then the whole closed loop on transistors
 make test               # the tests of the measurement code and the set-up
 ```
 
-`make model CORNER=ss` refits the real-number models from the block benches at that corner, writes model/fit_ss.args and runs the logic bench on them. `python3 bench/logic.py --folder DIR` runs the logic's reset test and testbench alone, which needs Verilator 5 and Icarus Verilog (5.046 and 13 are used here). `make crossings` runs each block's bench at the crossings of the specification's ranges (about 84 CPU-minutes).
+`make model CORNER=ss` refits the real-number models from the block benches at that corner, writes model/fit_ss.args and runs the logic bench on them. `python3 bench/logic.py --folder DIR` runs the logic's reset test and testbench alone, which needs Verilator 5 and Icarus Verilog (5.046 and 13 are used here). `make layout` draws div2_hbt with Magic (layout/div2_hbt.tcl), extracts it, redraws doc/div2_hbt_layout.png, runs `signoff run signoff/div2_hbt.toml` (DRC, LVS, extraction and the divider's duty at every corner) and then the loop bench on the extracted divider. The drawn divider is 98.4 um by 44.4 um (4369 um2). `make crossings` runs each block's bench at the crossings of the specification's ranges (about 84 CPU-minutes).
 
-`make loop` also takes a temperature and a supply as a share of nominal, as in `make loop CORNER=ss TEMP=125 SUPPLY=0.95`. The whole deck takes three to four hours a corner on one core. `.ci/run` is what CI runs: it installs what it needs, rebuilds every netlist and checks it against the committed one, runs `make test` and then `signoff run` on each configuration in signoff/.
+`make loop` also takes a temperature and a supply as a share of nominal, as in `make loop CORNER=ss TEMP=125 SUPPLY=0.95`. The whole deck takes three to four hours a corner on one core. `.ci/run` is what CI runs: it installs what it needs, rebuilds every netlist and checks it against the committed one, draws and extracts the divider, runs `make test` and then `signoff run` on each configuration in signoff/.
 
 ## Repository
 
 | folder | holds |
 |---|---|
 | cells/ | xschem leaf cells and their netlists, written by `make netlists` |
+| layout/ | the Magic script that draws div2_hbt, the finger merge of its extraction and the layout plot's generator |
 | spice/ | the core level (pll_core), the macro (metlc, with the logic through d_cosim), the coil model, the sampler load and the behavioural oscillator of the settling run |
 | rtl/ | the control logic in SystemVerilog |
 | model/ | the block fits, the loop equations and the real-number SystemVerilog models |
