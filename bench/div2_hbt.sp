@@ -58,8 +58,10 @@ set scales = ( "$&top" 1 0.7 0.6 0.5 0.42 0.35 0.3 0.25 0.2 )
 
 * WINDOWS
 * Every tran starts a new plot, so what outlives a run is kept in variables.
-* The AC-coupled outputs start on vcm from the .ic and keep drifting slowly, so
-* duty is read from 9 ns and the window from 4 ns checks the drift.
+* The AC-coupled outputs start on vcm from the .ic, and the duty still creeps
+* toward 50% by about 0.01 point a nanosecond at 9 ns. Duty is read from 9 ns,
+* and the window from 4 ns gives that drift (duty_drift_pct). The drift only
+* brings the duty nearer 50%, so the reading is the pessimistic one.
 set settled_from = 9n
 set early_from = 4n
 set duty_cycles = 20

@@ -355,7 +355,7 @@ div2_hbt is the one drawn block (layout/div2_hbt.tcl, a Magic script). The two l
 
 Every bench that uses div2_hbt simulates its extraction, which is Magic's capacitance-only netlist (`make layout-extract`). Magic gives one device a finger, 122 NMOS fingers in all, and they are merged back into the schematic's 8 instances by layout/merge_fingers.py, with their junction areas and perimeters summed. The merge leaves every extracted capacitor in place. One oscillator run (band 7 at 0.35 V, tt) took 37 s of CPU with the netlist finger by finger and 21 s merged, against 24 s with the schematic divider. The extracted clock lines carry 8.9 and 9.2 fF, against the 5 fF estimate that the schematic carried before the cell was drawn.
 
-The divider bench (`signoff run signoff/div2_hbt.toml` in the sign-off run below, extracted) drives the tank inputs with a sine around vdd_osc through 90 ohm a side and 25 fF of tank wire. It loads the outputs with the first CML divider, the 5 GHz output gate and 20 fF of route a side. The drive is 114 mV a side at every corner, which is the least tank swing that the vco bench finds over all corners (at ss; 146 mV at tt and 179 mV at ff). Duty is read over 20 output cycles from 9 ns, after the coupling capacitors have settled.
+The divider bench (`signoff run signoff/div2_hbt.toml` in the sign-off run below, extracted) drives the tank inputs with a sine around vdd_osc through 90 ohm a side and 25 fF of tank wire. It loads the outputs with the first CML divider, the 5 GHz output gate and 20 fF of route a side. The drive is 114 mV a side at every corner, which is the least tank swing that the vco bench finds over all corners (at ss; 146 mV at tt and 179 mV at ff). Duty is read over 20 output cycles from 9 ns. The coupling capacitors have not fully settled by then: in the waveforms of the ss run (a design run of the same deck, div_ss) the duty rises from 49.73% at 4 ns to 49.87% at 13 ns, by about 0.01 point a nanosecond at the end, so the settled duty lies up to about 0.1 point nearer 50% than the figure. The bench prints the change from its 4 ns window as duty_drift_pct (0.08 to 0.11 point).
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +392,7 @@ Outputs
 
 Each output is an outgate and an outbuf. In the gate a two-stage preamplifier (0.8 mA into 500 ohm, then 1.6 mA into 375 ohm) brings the divided clock to every latch and to the AND. The enable is compared with a 0.86 V reference in a static CML stage and then passes a master, a relay, a retiming latch and a slave, all on that one clock, so it changes only after the AND has seen its own clock fall and a late capture has three half periods to resolve. The AND sinks 1.6 mA into 250 ohm with its clock pair on top, and while the clock is low it takes the whole tail whatever the enable, so the gated level equals the running low level. The buffer is a 36 um pair at 1.6 mA into 250 ohm.
 
-The output bench drives the extracted divider from the same tank source as the divider bench (114 mV a side), with both CML dividers, the enabled gate, the buffer, the sampler and 20 fF of wire a side, and steps the input from 10.0 to 9.60 and 10.08 GHz without a phase jump. The enable bench runs both outputs from the real dividers and toggles each enable from a kit inverter every 4 1/40 periods at 5 GHz (2 1/40 at 2.5 GHz), so 20 enable and 20 disable edges fall at 20 phases of an output period. It measures every pulse after the first enable. Figures are from the benches output and enable in the sign-off run below (extracted divider, the rest schematic).
+The output bench drives the extracted divider from the same tank source as the divider bench (114 mV a side), with both CML dividers, the enabled gate, the buffer, the sampler and 20 fF of wire a side, and steps the input from 10.0 to 9.60 and 10.08 GHz without a phase jump. The enable bench runs both outputs from the real dividers and toggles each enable from a kit inverter every 4 1/40 periods at 5 GHz (2 1/40 at 2.5 GHz), so 20 enable and 20 disable edges fall at 20 phases of an output period. It measures every pulse after the first enable, from 5 ns, while the divider's coupling capacitors are still settling. The divider bench's duty moves by 0.14 point from 4 to 13 ns, which is small against the 10% of a half period that the enable rows allow. The enable bench's own drift was not measured. Figures are from the benches output and enable in the sign-off run below (extracted divider, the rest schematic).
 
 .. list-table::
    :header-rows: 1
