@@ -22,7 +22,6 @@ LABEL = "312p5"
 LOCK_CYCLES = 32
 FIT_CYCLES = 96
 CHECK_CYCLES = 10
-FULL_LOOP = 0.8e-6  # closed-loop time of the whole deck's run after the enable
 VMID = 0.575
 SLICE_BAND = 8
 SLICE_CODE = 16
@@ -46,6 +45,7 @@ MODEL_STOP = 2.5e-6
 # until it has settled too and the logic holds lock, for at most this long past the
 # first reading
 SETTLE_EXTRA = 0.6e-6
+FULL_EXTRA = 0.8e-6
 
 # oscillator settled at the enable
 UNSETTLED_PPM = 1000
@@ -390,6 +390,7 @@ def whole_start(corner, deck, folder, name, stop, first, vectors):
 
 
 PROBE_VECTORS = ["v(xmacro.fdiv)", "v(xmacro.xcore.ref_int)"]
+WHOLE_LOOK_VECTORS = ["v(xmacro.xcore.ref_int)", "v(xmacro.fdiv)", "v(xmacro.enable)", "v(lock)"]
 
 
 def probe_time(enable_edge):
@@ -534,6 +535,12 @@ class Session:
     def write(self, name, vectors):
         self.send(f"wrdata {name}.txt {' '.join(vectors)}")
         return read_run(self.folder, name, vectors)
+
+    def cpu_seconds(self):
+        """CPU time of the running ngspice, which the bench's own count of ended children does not hold yet."""
+        with open(f"/proc/{self.process.pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         """Ends the run and checks its log."""
@@ -830,23 +837,24 @@ def check_run(corner, result, band, code, vctrl, vc1):
     return check_error
 
 
-def full_run(corner, band, code, vctrl, stop):
-    """The whole schematic deck through metlc from a preset start, for stop seconds."""
-    vdd = corner["vdd"]
+def progress(session, wall, cpu, look, longest):
+    """A line on how far the whole deck has come, and where its next reading and its longest run end at its pace so far."""
+    used = cpu_minutes() - cpu + session.cpu_seconds() / 60
+    pace = used / session.time
+    print(f"# progress: {session.time * 1e9:.0f} ns of circuit time after {used:.1f} CPU-minutes and "
+          f"{(clock.time() - wall) / 60:.1f} min of wall time; next reading at {look * 1e9:.0f} ns near "
+          f"{pace * look:.0f} CPU-minutes, longest run {longest * 1e9:.0f} ns near {pace * longest:.0f}", flush=True)
+
+
+def full_slice(corner, stop):
+    """The whole deck on the middle band and code for stop seconds, which times it."""
     folder = os.path.join(corner["folder"], "loop")
-    title = "metlc closed loop: the whole schematic deck through metlc from a preset start"
+    title = "metlc closed loop: the whole schematic deck through metlc, timed slice"
     wall, cpu = clock.time(), cpu_minutes()
     build_logic(corner, folder)
-    deck = lambda kick: whole_deck(corner, band, code, vctrl, vctrl, title, kick)
-    # a slice that ends before the enable runs straight through
-    aligned = stop > edge_time(WHOLE_PRESET_EDGE)
-    first = probe_time(WHOLE_PRESET_EDGE) if aligned else stop
-    session, start = whole_start(corner, deck, folder, "loop", stop + PERIOD, first, PROBE_VECTORS)
+    deck = lambda kick: whole_deck(corner, SLICE_BAND, SLICE_CODE, VMID, VMID, title, kick)
+    session, _ = whole_start(corner, deck, folder, "loop", stop + PERIOD, stop, PROBE_VECTORS)
     try:
-        if aligned:
-            align_reference(session, start, corner, WHOLE_PRESET_EDGE, FULL_START_ERROR)
-            session.advance(stop)
-        session.write("loop", WHOLE_VECTORS)
         session.close()
     except BaseException:
         session.abandon()
@@ -854,11 +862,56 @@ def full_run(corner, band, code, vctrl, stop):
     minutes = (clock.time() - wall) / 60
     report_minutes("run", wall, cpu)
     print(f"run_ns = {stop * 1e9:.1f}")
-    if stop < 0.5e-6:
-        print(f"projected_minutes = {minutes * 0.8e-6 / stop:.1f}")
-        return
+    print(f"projected_minutes = {minutes * 0.8e-6 / stop:.1f}")
+
+
+def full_run(corner, result, band, code, vctrl):
+    """The whole schematic deck through metlc from a preset start, run until it has settled and locked."""
+    vdd = corner["vdd"]
+    folder = os.path.join(corner["folder"], "loop")
+    title = "metlc closed loop: the whole schematic deck through metlc from a preset start"
+    wall, cpu = clock.time(), cpu_minutes()
+
+    # the first reading comes where the model, started alike, has settled
+    model_errors, model_rows = model_step(corner, result, band, code, vctrl, vctrl, FULL_START_ERROR,
+                                          os.path.join(folder, "model_planned"), MODEL_STOP)
+    settle, _ = measure.settle_time([row[1] for row in model_rows], model_errors, MODEL_BAND, LOCK_CYCLES)
+    look = edge_time(WHOLE_PRESET_EDGE) + settle + (LOCK_CYCLES + 4) * PERIOD
+    longest = look + FULL_EXTRA
+    print(f"model_settle_ns = {settle * 1e9:.1f}")
+
+    build_logic(corner, folder)
+    deck = lambda kick: whole_deck(corner, band, code, vctrl, vctrl, title, kick)
+    session, start = whole_start(corner, deck, folder, "loop", longest + PERIOD, probe_time(WHOLE_PRESET_EDGE),
+                                 PROBE_VECTORS)
+    looks = 0
+    try:
+        align_reference(session, start, corner, WHOLE_PRESET_EDGE, FULL_START_ERROR)
+        progress(session, wall, cpu, look, longest)
+        while True:
+            session.advance(look)
+            looks += 1
+            reading = session.write("look", WHOLE_LOOK_VECTORS)
+            reading = {"time": reading["time"], "v(ref_int)": reading["v(xmacro.xcore.ref_int)"],
+                       "v(fdiv)": reading["v(xmacro.fdiv)"], "v(enable)": reading["v(xmacro.enable)"],
+                       "v(lock)": reading["v(lock)"]}
+            _, _, fit = settled(reading, vdd)
+            following = next_look(look, longest, fit, held_lock(reading, vdd))
+            if following is None:
+                break
+            look = following
+            progress(session, wall, cpu, look, longest)
+        session.write("loop", WHOLE_VECTORS)
+        session.close()
+    except BaseException:
+        session.abandon()
+        raise
+    report_minutes("run", wall, cpu)
+
     table = read_run(folder, "loop", WHOLE_VECTORS)
     enabled = enable_time(table, "v(xmacro.enable)", vdd)
+    check_start(table, "v(xmacro.xcore.up)", "v(xmacro.xcore.dn)", "v(xmacro.xcore.vctrl)", "v(xmacro.xcore.vc1)",
+                vdd, enabled, (vctrl, vctrl))
     pairs = compared_pairs(table, "v(xmacro.xcore.ref_int)", "v(xmacro.fdiv)", vdd, enabled)
     write_errors(os.path.join(corner["folder"], "phase_error.csv"), pairs)
     if len(pairs) < FIT_CYCLES:
@@ -868,33 +921,52 @@ def full_run(corner, band, code, vctrl, stop):
     time = table["time"]
     power = [-(vdd * a + corner["vdd_osc"] * b) for a, b in zip(table["i(vdd)"], table["i(vdd_osc)"])]
     window = times[-LOCK_CYCLES]
-    print("# whole schematic deck through metlc")
+    lowest = min(range(len(errors)), key=lambda index: errors[index])
+    print("# whole schematic deck through metlc, logic in d_cosim")
     print(f"pfd_enable_ns = {enabled * 1e9:.3f}")
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
+    print(f"least_error_ps = {errors[lowest] * 1e12:.2f}")
+    print(f"least_error_ns = {times[lowest] * 1e9:.1f}")
     print(f"phase_error_ps = {max(abs(e) for e in errors[-LOCK_CYCLES:]) * 1e12:.3f}")
+    print(f"mean_error_ps = {sum(errors[-LOCK_CYCLES:]) / LOCK_CYCLES * 1e12:.3f}")
+    print(f"settle_offset_ps = {offset * 1e12:.3f}")
     print(f"settle_tail_ps = {abs(tail) * 1e12:.3f}")
+    print(f"settle_tau_ns = {tau * 1e9:.1f}")
     print(f"settle_drift_ps = {drift * 1e12:.3f}")
+    print(f"settle_stop_ns = {look * 1e9:.1f}")
+    print(f"settle_readings = {looks}")
     print(f"power_mw = {measure.integral(time, power, window, time[-1]) / (time[-1] - window) * 1e3:.3f}")
     print(f"vctrl_locked_v = {mean_over(table, 'v(xmacro.xcore.vctrl)', window):.4f}")
-    print(f"lock_flag = {int(table['v(lock)'][-1] > vdd / 2)}")
+    locked = held_lock(table, vdd)
+    print(f"lock_flag = {locked}")
+
+    # the model from the very start the transistors had
+    model_errors, _ = model_step(corner, result, band, code, vctrl, vctrl, errors[0], os.path.join(folder, "model"),
+                                 times[-1] - times[0] + 2 * PERIOD)
+    count = min(len(pairs), len(model_errors))
+    write_errors(os.path.join(corner["folder"], "phase_error_model.csv"), list(zip(times[:count], model_errors[:count])))
+    print(f"model_error_pct = {model_error(errors, model_errors):.2f}")
     if abs(tail) >= SETTLED:
-        raise LoopError(f"the loop has not settled: {abs(tail) * 1e12:.2f} ps of transient left at the start of its last {LOCK_CYCLES} cycles")
+        raise LoopError(f"the loop has not settled by {look * 1e9:.0f} ns: {abs(tail) * 1e12:.2f} ps of transient "
+                        f"left at the start of its last {LOCK_CYCLES} cycles")
+    if not locked:
+        raise LoopError(f"the logic has not asserted and held lock by {look * 1e9:.0f} ns")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", action="store_true", help="run the model stage only")
-    parser.add_argument("--full", action="store_true", help="run the whole schematic deck for 0.8 us")
-    parser.add_argument("--stop", type=float, help="run the whole schematic deck for this long, s")
+    parser.add_argument("--full", action="store_true", help="run the whole schematic deck until it has settled")
+    parser.add_argument("--stop", type=float, help="time a slice of the whole schematic deck this long, s")
     options = parser.parse_args()
     corner = spice.corner()
     wall, cpu = clock.time(), cpu_minutes()
 
     # a timed slice measures the deck's speed alone, on the middle band and code
-    if options.stop and options.stop < 0.5e-6:
+    if options.stop:
         print(f"band = {SLICE_BAND}")
         print(f"pump_code = {SLICE_CODE}")
-        full_run(corner, SLICE_BAND, SLICE_CODE, VMID, options.stop)
+        full_slice(corner, options.stop)
         return
 
     result = model_stage(corner, os.path.join(corner["folder"], "model"))
@@ -906,9 +978,8 @@ def main():
     print(f"band = {band}")
     print(f"pump_code = {code}")
 
-    if options.full or options.stop:
-        stop = options.stop or edge_time(WHOLE_PRESET_EDGE) + FULL_LOOP
-        full_run(corner, band, code, chosen["vctrl"], stop)
+    if options.full:
+        full_run(corner, result, band, code, chosen["vctrl"])
     else:
         settle = settling_run(corner, result, band, code)
         check_error = check_run(corner, result, band, code, settle["vctrl"], settle["vc1"])
