@@ -7,8 +7,11 @@ module metlc_freq_counter (
   input  logic [1:0]  q,
   input  logic [3:0]  window_log2,           // reference cycles, 6 to 12
   input  logic        measure_start,
+  input  logic        measure_cancel,
   output logic        measure_done,
   output logic signed [19:0] measure_error,  // count minus 4 W, in sixteenths
+  output logic        measure_silent,        // fdiv stopped or absent within the window
+  output logic        measure_gapped,        // the reference paused within the window
   output logic [15:0] phase                  // count minus 16 a clk_ctrl cycle
 );
 
@@ -78,6 +81,25 @@ module metlc_freq_counter (
     end
   end
 
+  // CYCLE CHECKS
+  // A clk_ctrl cycle adds 16 counts, and 14 to 18 at any band. One that adds fewer than 8 means
+  // that fdiv stopped, never started or left its reset within the window. One that adds more
+  // than 24 means that the reference paused for over 6 ns, which the watchdog does not see
+  // below about 13 ns. Either window is no reading.
+  logic [15:0]        phase_last;
+  logic signed [15:0] advance;     // count of the last cycle less 16
+  logic               quiet_cycle;
+  logic               long_cycle;
+
+  assign advance     = phase - phase_last;
+  assign quiet_cycle = advance < -16'sd8;
+  assign long_cycle  = advance > 16'sd8;
+
+  always_ff @(posedge clk_ctrl or negedge rst_ctrl_n) begin
+    if (!rst_ctrl_n) phase_last <= '0;
+    else             phase_last <= phase;
+  end
+
   // WINDOW
   // A window of W reference cycles holds N = W/4 samples of the phase, which moves by the count's
   // excess over 4 W in that time. We take the excess as 4 (B - A) / N, with A and B the sums of the
@@ -86,6 +108,8 @@ module metlc_freq_counter (
   // two end samples alone resolve one.
   logic               running;
   logic               finishing;
+  logic               silent;
+  logic               gapped;
   logic [9:0]         timer;
   logic [9:0]         timer_last;
   logic [15:0]        anchor;
@@ -99,24 +123,34 @@ module metlc_freq_counter (
 
   always_ff @(posedge clk_ctrl or negedge rst_ctrl_n) begin
     if (!rst_ctrl_n) begin
-      running       <= 1'b0;
-      finishing     <= 1'b0;
-      timer         <= '0;
-      anchor        <= '0;
-      halves        <= '0;
-      measure_done  <= 1'b0;
-      measure_error <= '0;
+      running        <= 1'b0;
+      finishing      <= 1'b0;
+      silent         <= 1'b0;
+      gapped         <= 1'b0;
+      timer          <= '0;
+      anchor         <= '0;
+      halves         <= '0;
+      measure_done   <= 1'b0;
+      measure_error  <= '0;
+      measure_silent <= 1'b0;
+      measure_gapped <= 1'b0;
     end else begin
       measure_done <= 1'b0;
       finishing    <= 1'b0;
-      if (measure_start) begin
+      if (measure_cancel) begin
+        running <= 1'b0;
+      end else if (measure_start) begin
         running <= 1'b1;
+        silent  <= 1'b0;
+        gapped  <= 1'b0;
         timer   <= '0;
         anchor  <= phase;
         halves  <= '0;
       end else if (running) begin
         if (timer <= timer_last >> 1) halves <= halves - 26'(delta);
         else                          halves <= halves + 26'(delta);
+        if (quiet_cycle) silent <= 1'b1;
+        if (long_cycle)  gapped <= 1'b1;
         if (timer == timer_last) begin
           running   <= 1'b0;
           finishing <= 1'b1;
@@ -124,8 +158,10 @@ module metlc_freq_counter (
           timer <= timer + 10'd1;
         end
       end else if (finishing) begin
-        measure_done  <= 1'b1;
-        measure_error <= 20'((32'(halves) <<< 6) >>> samples_log2);
+        measure_done   <= 1'b1;
+        measure_error  <= 20'((32'(halves) <<< 6) >>> samples_log2);
+        measure_silent <= silent;
+        measure_gapped <= gapped;
       end
     end
   end

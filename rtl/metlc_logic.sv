@@ -25,6 +25,31 @@ module metlc_logic (
   metlc_reset_sync u_reset_ctrl (.clk(clk_ctrl), .rst_n(rst_n), .rst_sync_n(rst_ctrl_n));
   metlc_reset_sync u_reset_fdiv (.clk(fdiv),     .rst_n(rst_n), .rst_sync_n(rst_fdiv_n));
 
+  // REFERENCE WATCHDOG
+  logic reference_stalled;
+  logic reference_stall;
+
+  metlc_ref_watchdog u_watchdog (
+    .clk_ctrl    (clk_ctrl),
+    .rst_ctrl_n  (rst_ctrl_n),
+    .fdiv        (fdiv),
+    .rst_fdiv_n  (rst_fdiv_n),
+    .stalled     (reference_stalled),
+    .stall_event (reference_stall)
+  );
+
+  // GATED OUTPUTS
+  // A stalled reference clears lock and gates the outputs from the fdiv domain at once, because
+  // the sequencer sees nothing until clk_ctrl returns. lock_lost reads set from the same instant.
+  logic locked;
+  logic out5g_enabled;
+  logic out2g5_enabled;
+  logic lock_lost_seen;
+
+  assign lock      = locked && !reference_stalled;
+  assign out5g_en  = out5g_enabled && !reference_stalled;
+  assign out2g5_en = out2g5_enabled && !reference_stalled;
+
   // REGISTERS
   logic       start;
   logic       preset_start;
@@ -38,6 +63,7 @@ module metlc_logic (
   logic [3:0] search_log2;
   logic [3:0] cal_log2;
   logic       lock_lost;
+  logic       osc_fail;
   logic       busy;
   logic       started;
 
@@ -61,17 +87,23 @@ module metlc_logic (
     .cal_log2      (cal_log2),
     .lock          (lock),
     .cal_fail      (cal_fail),
-    .lock_lost     (lock_lost),
+    .osc_fail      (osc_fail),
+    .lock_lost     (lock_lost_seen),
     .busy          (busy),
     .started       (started),
     .band          (band),
     .icp           (icp)
   );
 
+  assign lock_lost_seen = lock_lost || (locked && reference_stalled);
+
   // FREQUENCY COUNTER
   logic               measure_start;
+  logic               measure_cancel;
   logic               measure_done;
   logic signed [19:0] measure_error;
+  logic               measure_silent;
+  logic               measure_gapped;
   logic [15:0]        phase;
   logic [3:0]         measure_log2;
 
@@ -83,8 +115,11 @@ module metlc_logic (
     .q             (q),
     .window_log2   (measure_log2),
     .measure_start (measure_start),
+    .measure_cancel (measure_cancel),
     .measure_done  (measure_done),
     .measure_error (measure_error),
+    .measure_silent (measure_silent),
+    .measure_gapped (measure_gapped),
     .phase         (phase)
   );
 
@@ -143,9 +178,13 @@ module metlc_logic (
     .search_log2   (search_log2),
     .cal_log2      (cal_log2),
     .measure_start (measure_start),
+    .measure_cancel (measure_cancel),
     .measure_log2  (measure_log2),
     .measure_done  (measure_done),
     .measure_error (measure_error),
+    .measure_silent (measure_silent),
+    .measure_gapped (measure_gapped),
+    .reference_stall (reference_stall),
     .detect_enable (detect_enable),
     .detect_log2   (detect_log2),
     .detect_locked (detect_locked),
@@ -162,10 +201,11 @@ module metlc_logic (
     .force_mode    (force_mode),
     .icp           (icp),
     .band          (band),
-    .out5g_en      (out5g_en),
-    .out2g5_en     (out2g5_en),
-    .lock          (lock),
+    .out5g_en      (out5g_enabled),
+    .out2g5_en     (out2g5_enabled),
+    .lock          (locked),
     .cal_fail      (cal_fail),
+    .osc_fail      (osc_fail),
     .lock_lost     (lock_lost),
     .busy          (busy),
     .started       (started)

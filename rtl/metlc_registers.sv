@@ -23,6 +23,7 @@ module metlc_registers (
   // STATUS
   input  logic       lock,
   input  logic       cal_fail,
+  input  logic       osc_fail,
   input  logic       lock_lost,
   input  logic       busy,
   input  logic       started,
@@ -95,7 +96,7 @@ module metlc_registers (
       ADDR_BAND:        reg_rdata = {3'b000, band_override, band_setting};
       ADDR_PUMP:        reg_rdata = {2'b00, pump_override, pump_setting};
       ADDR_WINDOWS:     reg_rdata = {cal_log2, search_log2};
-      ADDR_STATUS:      reg_rdata = {4'b0000, busy, lock_lost, cal_fail, lock};
+      ADDR_STATUS:      reg_rdata = {3'b000, osc_fail, busy, lock_lost, cal_fail, lock};
       ADDR_BAND_RESULT: reg_rdata = started ? {4'b0000, band} : 8'h00;
       ADDR_PUMP_RESULT: reg_rdata = started ? {3'b000, icp} : 8'h00;
       default:          reg_rdata = 8'h00;

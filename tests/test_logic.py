@@ -161,9 +161,6 @@ class Runs(unittest.TestCase):
             self.assertEqual(logic.failures(text), 0)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 class ListedMisses(unittest.TestCase):
     def test_cases_are_read_from_the_pending_list(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -193,3 +190,6 @@ class ListedMisses(unittest.TestCase):
         failed, missed = logic.split_misses(lines, set())
         self.assertEqual((failed, missed), (lines, []))
 
+
+if __name__ == "__main__":
+    unittest.main()

@@ -26,9 +26,20 @@ module logic_tb;
   real  ref_origin = 0.0;
   longint ref_count = 0;      // half periods since ref_origin
   real  last_ref_rise = 0.0;
+  real  ref_pause = 0.0;      // held low this long before the next rising edge
+  bit   ref_paused = 1'b0;
 
   initial forever begin
     #((ref_origin + (ref_count + 1) * ref_half - now()) * 1e12);
+    if (!ref_clk && ref_pause > 0.0) begin
+      real pause;
+      pause = ref_pause;
+      ref_pause = 0.0;
+      ref_paused = 1'b1;
+      #(pause * 1e12);
+      ref_origin += pause;
+      ref_paused = 1'b0;
+    end
     ref_count++;
     ref_clk = ~ref_clk;
     if (ref_clk) begin
@@ -43,6 +54,12 @@ module logic_tb;
 
   task automatic set_reference(real frequency);
     fref = frequency;
+  endtask
+
+  // Returns once the reference has stopped.
+  task automatic pause_reference(real duration);
+    ref_pause = duration;
+    wait (ref_paused);
   endtask
 
   // LOGIC AND MODELS
@@ -242,6 +259,27 @@ module logic_tb;
     data = reg_rdata;
   endtask
 
+  // The read port is combinational, so the status can be read with clk_ctrl stopped.
+  task automatic peek_status(output logic [7:0] data);
+    reg_addr = 3'd4;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  // STATUS BITS
+  localparam int LOCK_LOST = 2;
+  localparam int BUSY      = 3;
+  localparam int OSC_FAIL  = 4;
+
+  // CLK_CTRL EDGES AND COUNT WINDOWS
+  // Count windows are numbered from 1 in each run by the logic's own start pulse.
+  real last_ctrl_edge = 0.0;
+  real count_times[$];
+
+  always @(posedge clk_ctrl) last_ctrl_edge = now();
+
+  always @(negedge clk_ctrl) if (recording && u_logic.measure_start) count_times.push_back(now());
+
   // OSCILLATOR TABLE
   function automatic real band_frequency(int code, real v);
     return u_vco.frequency_at(code, v);
@@ -332,6 +370,7 @@ module logic_tb;
     watching = 1'b0;
     recording = 1'b0;
     rst_n = 1'b0;
+    ref_pause = 0.0;
     set_reference(frequency);
     u_vco.hold(1'b0, 0.0);
     u_vco.set_shift(0.0);
@@ -342,6 +381,7 @@ module logic_tb;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_ctrl);
     clear_record();
+    count_times.delete();
     recording = 1'b1;
     watching = 1'b1;
   endtask
@@ -366,6 +406,14 @@ module logic_tb;
   logic [1:0] run_shift_mode = 2'b00; // force mode during which the oscillator is shifted
   real run_shift = 0.0;              // Hz
   real run_drift = 0.0;              // Hz, from the first force up to the end of the run
+  real run_silent = 0.0;             // oscillator stopped for this long from the start write
+  real run_free = 0.0;               // Hz, oscillator replaced by a divider running free
+  int  run_band_override = -1;       // band register override before the start write
+  int  run_event_at = -1;            // count window of the event, 0 the bias wait, 9 the release
+  real run_event_delay = 0.3e-6;     // from the window's start, the start write or the release
+  real run_gap = 0.0;                // reference held low this long at the event
+  int  run_write_address = -1;       // or a register write at the event
+  logic [7:0] run_write_data = '0;
   int  runs_asked = 0;
   int  runs_done = 0;
 
@@ -385,6 +433,11 @@ module logic_tb;
   int  run_band_at_up;
   int  run_cal_band;      // band at the first force up; -1 without one
   int  run_band_steps;    // band changes from the first force up to the PFD enable
+  bit  run_osc_fail;
+  real run_end;           // start write to lock, cal_fail, osc_fail or the limit, s
+  int  run_counts;        // count windows up to the end
+  real run_event_time;    // -1 without the event
+  real run_enable_time;
 
   task automatic cold_start(real frequency, real limit = 45e-6, real extra = 0.4e-6);
     run_frequency = frequency;
@@ -399,6 +452,13 @@ module logic_tb;
     run_shift_mode = 2'b00;
     run_shift = 0.0;
     run_drift = 0.0;
+    run_silent = 0.0;
+    run_free = 0.0;
+    run_band_override = -1;
+    run_event_at = -1;
+    run_event_delay = 0.3e-6;
+    run_gap = 0.0;
+    run_write_address = -1;
   endtask
 
   initial forever begin
@@ -407,10 +467,22 @@ module logic_tb;
     runs_done++;
   end
 
+  function automatic bit event_due();
+    if (run_event_at < 0) return 1'b0;
+    if (run_event_at == 0) return now() - write_time >= run_event_delay;
+    if (run_event_at == 9) return run_enable_time >= 0.0 && now() - run_enable_time >= run_event_delay;
+    return count_times.size() >= run_event_at && now() - count_times[run_event_at - 1] >= run_event_delay;
+  endfunction
+
   task automatic execute_run();
     int cycles, last_band;
+    bit silenced;
     restart(run_frequency);
     if (run_hold != 0.0) u_vco.hold(1'b1, RATIO * run_frequency * (1.0 + run_hold));
+    if (run_free != 0.0) u_vco.hold(1'b1, run_free);
+    if (run_band_override >= 0) write_register(3'd1, 8'h10 | 8'(run_band_override));
+    silenced = run_silent > 0.0;
+    if (silenced) u_vco.hold(1'b1, 0.0);
     if (run_preset) begin
       write_register(3'd1, 8'h10 | 8'(run_preset_band));
       write_register(3'd2, 8'h20 | 8'(run_preset_code));
@@ -419,13 +491,35 @@ module logic_tb;
       write_register(3'd0, 8'h1D);
     end
 
+    // the status stays on the read port, where the loop below watches osc_fail
+    reg_addr = 3'd4;
+    #1;
+
     run_ever_locked = 1'b0;
     run_enable_cycles = -1;
+    run_enable_time = -1.0;
+    run_event_time = -1.0;
     run_cal_band = -1;
     run_band_steps = 0;
     last_band = -1;
     cycles = 0;
     forever begin
+      if (silenced && now() - write_time >= run_silent) begin
+        u_vco.hold(1'b0, 0.0);
+        silenced = 1'b0;
+      end
+      if (run_event_time < 0.0 && event_due()) begin
+        run_event_time = now();
+        if (run_gap > 0.0) begin
+          pause_reference(run_gap);
+        end else if (run_write_address >= 0) begin
+          real started_at = write_time;
+          write_register(3'(run_write_address), run_write_data);
+          write_time = started_at;
+          reg_addr = 3'd4;
+          #1;
+        end
+      end
       if (force_mode == 2'b10 && run_cal_band < 0) begin
         run_cal_band = int'(band);
         last_band = run_cal_band;
@@ -437,6 +531,7 @@ module logic_tb;
       end
       if (pfd_enable && run_enable_cycles < 0) begin
         run_enable_cycles = cycles;
+        run_enable_time = now();
         run_enable_band = int'(band);
         run_enable_code = int'(icp);
         run_enable_force = force_mode;
@@ -444,12 +539,15 @@ module logic_tb;
       run_ever_locked = run_ever_locked | lock;
       if (run_shift_mode != 2'b00) u_vco.set_shift(force_mode == run_shift_mode ? run_shift : 0.0);
       if (run_to_up && force_mode == 2'b10) break;
-      if (!run_whole && (lock || cal_fail)) break;
+      if (!run_whole && (lock || cal_fail || reg_rdata[OSC_FAIL])) break;
       if (now() - write_time >= run_limit) break;
       @(negedge clk_ctrl);
       cycles++;
     end
     run_band_at_up = int'(band);
+    run_osc_fail = reg_rdata[OSC_FAIL];
+    run_end = now() - write_time;
+    run_counts = count_times.size();
 
     // A drift stays through the hold after lock, because removing it would step the locked
     // loop. The next restart clears it.
@@ -587,33 +685,46 @@ module logic_tb;
     end
   endtask
 
-  // BAND STEP IN THE CALIBRATION (1)
+  // BAND STEP IN THE CALIBRATION (1, N2)
   // The tt table leaves no reference for this. Every band reaches 0.9 to 1.4% either way in
   // the force modes, about twice the half band step, so the band kept by the search always
   // brackets. Instead the oscillator slows as the calibration begins, as a supply or
-  // temperature step would, and stays slow through lock. The reference lies one search count
-  // below the middle of bands 7 and 8, so the search keeps band 8, and the drift takes band
-  // 8's up count 2.5 counts below the target (0.8 of a band step in the tt table).
+  // temperature step would, and stays slow through lock, by enough to take the kept band's up
+  // count 2.5 counts below the target (0.8 of a band step in the tt table). The first reference
+  // lies one search count below the middle of bands 7 and 8, so the search keeps band 8. The
+  // second is 300 MHz, the longest start of the lock time row.
+  function automatic real retry_drift(real target, int kept);
+    real reach = band_frequency(kept, vmid + pump_current(3) * (r1 + u_pump.r_force));
+    return target - reach - 2.5 * target / (4 * 512);
+  endfunction
+
   task automatic case_retry();
-    real middle, target, reach, count, band_size;
-    string label;
     case_name = "retry";
-    middle = 0.5 * (band_frequency(7, vmid) + band_frequency(8, vmid));
-    target = middle * (1.0 - 1.0 / (4 * 256));
-    reach = band_frequency(8, vmid + pump_current(3) * (r1 + u_pump.r_force));
-    count = target / (4 * 512);
-    band_size = band_step(8, 1'b0);
-    run_drift = target - reach - 2.5 * count;
-    label = $sformatf("%.4f MHz, oscillator %.1f MHz (%.2f band steps)", target / RATIO * 1e-6, run_drift * 1e-6,
-                      run_drift / band_size);
-    cold_start(target / RATIO);
-    $display("retry %s: band %0d at the first up count, band steps %0d, %s", label, run_cal_band, run_band_steps, summary());
-    check(run_cal_band == 8, $sformatf("%s: band %0d at the first up count, not 8", label, run_cal_band));
-    check(run_band_steps == 1, $sformatf("%s: %0d band steps, not 1", label, run_band_steps));
-    check_locked(label);
-    check(run_bandwidth > BANDWIDTH * (1.0 - SPREAD) && run_bandwidth < BANDWIDTH * (1.0 + SPREAD),
-          $sformatf("%s: bandwidth %.3f MHz outside %.0f%% of %.1f MHz", label, run_bandwidth * 1e-6, SPREAD * 100, BANDWIDTH * 1e-6));
-    check(run_settle >= 0.0 && run_settle <= LOCK_TIME, $sformatf("%s: lock time %.2f us", label, run_settle * 1e6));
+    for (int which = 0; which < 2; which++) begin
+      real middle, target, band_size;
+      int kept;
+      string label;
+      if (which == 0) begin
+        middle = 0.5 * (band_frequency(7, vmid) + band_frequency(8, vmid));
+        target = middle * (1.0 - 1.0 / (4 * 256));
+        kept = 8;
+      end else begin
+        target = RATIO * 300e6;
+        kept = nearest_band(target);
+      end
+      band_size = band_step(kept, 1'b0);
+      run_drift = retry_drift(target, kept);
+      label = $sformatf("%.4f MHz, oscillator %.1f MHz (%.2f band steps)", target / RATIO * 1e-6, run_drift * 1e-6,
+                        run_drift / band_size);
+      cold_start(target / RATIO);
+      $display("retry %s: band %0d at the first up count, band steps %0d, %s", label, run_cal_band, run_band_steps, summary());
+      check(run_cal_band == kept, $sformatf("%s: band %0d at the first up count, not %0d", label, run_cal_band, kept));
+      check(run_band_steps == 1, $sformatf("%s: %0d band steps, not 1", label, run_band_steps));
+      check_locked(label);
+      check(run_bandwidth > BANDWIDTH * (1.0 - SPREAD) && run_bandwidth < BANDWIDTH * (1.0 + SPREAD),
+            $sformatf("%s: bandwidth %.3f MHz outside %.0f%% of %.1f MHz", label, run_bandwidth * 1e-6, SPREAD * 100, BANDWIDTH * 1e-6));
+      check(run_settle >= 0.0 && run_settle <= LOCK_TIME, $sformatf("%s: lock time %.2f us", label, run_settle * 1e6));
+    end
   endtask
 
   // HALF A BAND STEP FROM VMID (S4)
@@ -857,17 +968,248 @@ module logic_tb;
              runs, locked, failed, narrowest * 1e-6, widest * 1e-6);
   endtask
 
+  // UNDISTURBED START
+  // The start at 312.5 MHz that the disturbed ones are held to, made once.
+  int  plain_band = -1;
+  int  plain_code, plain_counts;
+  real plain_lock_flag;
+
+  task automatic plain_start();
+    if (plain_band >= 0) return;
+    cold_start(312.5e6, 45e-6, 0.0);
+    plain_band = run_band;
+    plain_code = run_code;
+    plain_counts = run_counts;
+    plain_lock_flag = run_lock_flag;
+    $display("%s: undisturbed start band %0d, code %0d, lock flag %.2f us, %0d count windows", case_name,
+             plain_band, plain_code, plain_lock_flag * 1e6, plain_counts);
+    check(run_lock && plain_counts == 8, $sformatf("undisturbed start: lock %b with %0d count windows", run_lock, plain_counts));
+  endtask
+
+  // The code may differ by one, as the sampling phase alone moves it (sample_sweep).
+  task automatic check_plain(string label, int found_band, int found_code);
+    check(found_band == plain_band && found_code >= plain_code - 1 && found_code <= plain_code + 1,
+          $sformatf("%s: band %0d and code %0d, undisturbed %0d and %0d", label, found_band, found_code, plain_band, plain_code));
+  endtask
+
+  // REFERENCE STOPPED AFTER LOCK (M1)
+  // The reference is held low in lock, twice with auto_restart and once without. The watchdog
+  // flags on the eleventh fdiv edge after the last clk_ctrl edge (three through its
+  // synchroniser, then eight quiet ones), so lock and both outputs must fall within 12 fdiv
+  // periods. fdiv is allowed 5% slow there, as the pump drives vctrl down from the first edge.
+  task automatic case_ref_stop();
+    real holds[3] = '{1e-6, 5e-6, 1e-6};
+    logic [7:0] status, value;
+    case_name = "ref_stop";
+    plain_start();
+    cold_start(312.5e6, 45e-6, 0.4e-6);
+    check_locked("before the first stop");
+    if (!run_lock) return;
+    foreach (holds[i]) begin
+      bit restarting = i < 2;
+      bit held_off = 1'b1;
+      real stopped, gated, returned, limit;
+      string label;
+      label = $sformatf("%.0f us", holds[i] * 1e6);
+      if (!restarting) label = {label, " without auto_restart"};
+      if (!restarting) write_register(3'd0, 8'h18);
+      pause_reference(holds[i]);
+      stopped = last_ctrl_edge;
+      limit = 12.0 * 1.05 / fref;
+      while ((lock || out5g_en || out2g5_en) && now() - stopped < 1e-6) #100;
+      gated = now() - stopped;
+      peek_status(status);
+      $display("ref_stop %s: lock and outputs off %.1f ns after the last clk_ctrl edge, status %h", label, gated * 1e9, status);
+      check(gated <= limit, $sformatf("%s: lock or an output still on %.1f ns after the last clk_ctrl edge", label, gated * 1e9));
+      check(status[LOCK_LOST] && !status[0], $sformatf("%s: status %h with the reference stopped", label, status));
+      while (ref_paused) begin
+        if (lock || out5g_en || out2g5_en) held_off = 1'b0;
+        #50000;
+      end
+      check(held_off, $sformatf("%s: lock or an output on while the reference was stopped", label));
+      returned = now();
+      if (restarting) begin
+        while (!lock && !cal_fail && now() - returned < 25e-6) @(negedge clk_ctrl);
+        read_register(3'd4, status);
+        read_register(3'd5, value);
+        run_band = int'(value[3:0]);
+        read_register(3'd6, value);
+        run_code = int'(value[4:0]);
+        $display("ref_stop %s: relocked %.2f us after the reference returned, band %0d, code %0d, status %h",
+                 label, (now() - returned) * 1e6, run_band, run_code, status);
+        check(lock && now() - returned <= LOCK_TIME, $sformatf("%s: no lock within 20 us of the return", label));
+        check(status[LOCK_LOST], $sformatf("%s: lock_lost not held after the relock, status %h", label, status));
+        check_plain(label, run_band, run_code);
+      end else begin
+        hold_for(2e-6);
+        read_register(3'd4, status);
+        $display("ref_stop %s: 2 us after the return lock %b, outputs %b%b, status %h", label, lock, out5g_en, out2g5_en, status);
+        check(!lock && !out5g_en && !out2g5_en && status[LOCK_LOST] && !status[BUSY],
+              $sformatf("%s: not held lost after the return, status %h", label, status));
+      end
+    end
+  endtask
+
+  // REFERENCE GAP IN A START (N4)
+  // A 60 ns gap 0.3 us into each count window of a start, and 0.3 us after the release, then a
+  // 10 ns gap in the up count, which the counter sees and the watchdog does not. The start
+  // must begin again, making as many windows more as it had begun, and end as the undisturbed
+  // one does, with lock_lost clear.
+  task automatic case_ref_gap();
+    string places[10] = '{"search 1 count", "search 2 count", "search 3 count", "search 4 count", "neighbour count",
+                          "up count", "down count", "mid count", "release", "up count"};
+    int windows[10] = '{1, 2, 3, 4, 5, 6, 7, 8, 9, 6};
+    logic [7:0] status;
+    case_name = "ref_gap";
+    plain_start();
+    foreach (places[i]) begin
+      real gap = i < 9 ? 60e-9 : 10e-9;
+      string label = $sformatf("%.0f ns gap in the %s", gap * 1e9, places[i]);
+      int expected = plain_counts + (windows[i] < 9 ? windows[i] : plain_counts);
+      run_event_at = windows[i];
+      run_gap = gap;
+      cold_start(312.5e6, 45e-6, 0.0);
+      read_register(3'd4, status);
+      $display("ref_gap %s: %0d count windows, band %0d, code %0d, lock flag %.2f us, status %h", label, run_counts,
+               run_band, run_code, run_lock_flag * 1e6, status);
+      check(run_event_time >= 0.0 && run_lock, $sformatf("%s: no lock (cal_fail %b)", label, run_cal_fail));
+      check(run_counts == expected, $sformatf("%s: %0d count windows, not %0d", label, run_counts, expected));
+      check(!status[LOCK_LOST], $sformatf("%s: lock_lost set during the start, status %h", label, status));
+      check_plain(label, run_band, run_code);
+    end
+  endtask
+
+  // REGISTER WRITES DURING A START (M2)
+  // Each writable register is written 0.3 us into each step of a start with a value that would
+  // change the start if it were read: the band override to a band four away, the pump
+  // override at code 1, both windows at 64 cycles, and auto_restart off. The start must end
+  // with the undisturbed band and code after as many count windows, and its lock flag must come
+  // within 0.1 us of the undisturbed one. The oscillator's phase at the start write alone moves
+  // the flag by 64 ns, and 64-cycle windows would bring it about 10 us earlier.
+  task automatic case_late_write();
+    int steps[7] = '{0, 2, 5, 6, 7, 8, 9};
+    string step_names[7] = '{"bias wait", "second search count", "neighbour count", "up count", "down count", "mid count",
+                             "release"};
+    string register_names[4] = '{"control", "band", "pump", "windows"};
+    logic [7:0] values[4];
+    case_name = "late_write";
+    plain_start();
+    values = '{8'h18, 8'h10 | 8'((plain_band + 4) % 16), 8'h21, 8'h66};
+    foreach (steps[i]) for (int address = 0; address < 4; address++) begin
+      string label = $sformatf("%s %h in the %s", register_names[address], values[address], step_names[i]);
+      run_event_at = steps[i];
+      run_write_address = address;
+      run_write_data = values[address];
+      cold_start(312.5e6, 45e-6, 0.0);
+      $display("late_write %s: band %0d, code %0d, %0d count windows, lock flag %.3f us", label, run_band, run_code,
+               run_counts, run_lock_flag * 1e6);
+      check(run_event_time >= 0.0 && run_lock && run_band == plain_band && run_code == plain_code
+            && run_counts == plain_counts && run_lock_flag - plain_lock_flag < 0.1e-6
+            && plain_lock_flag - run_lock_flag < 0.1e-6,
+            $sformatf("%s: band %0d, code %0d, %0d count windows, lock flag %.3f us against %0d, %0d, %0d and %.3f us",
+                      label, run_band, run_code, run_counts, run_lock_flag * 1e6, plain_band, plain_code, plain_counts,
+                      plain_lock_flag * 1e6));
+    end
+  endtask
+
+  // OSCILLATOR STOPPED AFTER LOCK (M8)
+  // The oscillator stops for 5 us in lock. The slip must gate the outputs at once, and the
+  // restart must wait for the oscillator and lock as the undisturbed start does.
+  task automatic case_osc_stop();
+    logic [7:0] status, value;
+    real stopped, gated, returned;
+    bit held_off = 1'b1;
+    case_name = "osc_stop";
+    plain_start();
+    cold_start(312.5e6, 45e-6, 0.4e-6);
+    check_locked("before the stop");
+    if (!run_lock) return;
+    stopped = now();
+    u_vco.hold(1'b1, 0.0);
+    while ((lock || out5g_en || out2g5_en) && now() - stopped < 1e-6) #100;
+    gated = now() - stopped;
+    peek_status(status);
+    check(gated <= 100e-9, $sformatf("lock or an output still on %.1f ns after the stop", gated * 1e9));
+    check(status[LOCK_LOST], $sformatf("lock_lost not set after the stop, status %h", status));
+    while (now() - stopped < 5e-6) begin
+      if (lock || out5g_en || out2g5_en || cal_fail) held_off = 1'b0;
+      @(negedge clk_ctrl);
+    end
+    check(held_off, "lock, an output or cal_fail on while the oscillator was stopped");
+    u_vco.hold(1'b0, 0.0);
+    returned = now();
+    while (!lock && !cal_fail && now() - returned < 25e-6) @(negedge clk_ctrl);
+    read_register(3'd4, status);
+    read_register(3'd5, value);
+    run_band = int'(value[3:0]);
+    read_register(3'd6, value);
+    run_code = int'(value[4:0]);
+    $display("osc_stop: outputs off %.1f ns after the stop, relocked %.2f us after the return, band %0d, code %0d, status %h",
+             gated * 1e9, (now() - returned) * 1e6, run_band, run_code, status);
+    check(lock && now() - returned <= LOCK_TIME, $sformatf("no lock within 20 us of the return, status %h", status));
+    check(status[LOCK_LOST] && !status[OSC_FAIL], $sformatf("status %h after the relock", status));
+    check_plain("relock", run_band, run_code);
+  endtask
+
+  // OSCILLATOR LATE AT THE START (M3)
+  // The oscillator starts this long after the start write, as with vdd_osc late. The start must
+  // either lock as the undisturbed one does or end in osc_fail, never in cal_fail or a lock
+  // elsewhere. The logic waits about 16 us, so the last delay must end in osc_fail.
+  task automatic case_osc_late();
+    real delays[5] = '{1e-6, 4e-6, 8e-6, 15e-6, 30e-6};
+    case_name = "osc_late";
+    plain_start();
+    foreach (delays[i]) begin
+      string label = $sformatf("%.0f us late", delays[i] * 1e6);
+      run_silent = delays[i];
+      cold_start(312.5e6, 60e-6, 0.4e-6);
+      $display("osc_late %s: %s", label, run_lock ? summary() : run_osc_fail ? $sformatf("osc_fail %.2f us after the start",
+               run_end * 1e6) : run_cal_fail ? "cal_fail" : "no lock");
+      check(!run_cal_fail && (run_lock || run_osc_fail), $sformatf("%s: lock %b, cal_fail %b, osc_fail %b", label,
+            run_lock, run_cal_fail, run_osc_fail));
+      if (run_lock) begin
+        check_locked(label);
+        check_plain(label, run_band, run_code);
+      end
+      if (delays[i] > 20e-6) check(run_osc_fail && !run_ever_locked, $sformatf("%s: no osc_fail", label));
+    end
+  endtask
+
+  // DIVIDER RUNNING FREE (N1)
+  // With no oscillator the first CML divider can run free near its own rate and give a count
+  // in range. Here fdiv runs fixed at the target itself, once with the search and once with the
+  // band override, and the start must end in osc_fail.
+  task automatic case_free_divider();
+    case_name = "free_divider";
+    for (int which = 0; which < 2; which++) begin
+      string label = which == 0 ? "search" : "band override";
+      run_free = RATIO * 312.5e6;
+      if (which == 1) run_band_override = nearest_band(RATIO * 312.5e6);
+      cold_start(312.5e6, 60e-6, 0.0);
+      $display("free_divider %s: lock %b, cal_fail %b, osc_fail %b after %.2f us, %0d count windows", label,
+               run_ever_locked, run_cal_fail, run_osc_fail, run_end * 1e6, run_counts);
+      check(run_osc_fail && !run_ever_locked && !run_cal_fail, $sformatf("%s: lock %b, cal_fail %b, osc_fail %b", label,
+            run_ever_locked, run_cal_fail, run_osc_fail));
+    end
+  endtask
+
   // COLD START MODE
+  // +retry=1 slows the oscillator at the first force up, as the retry case does, so that the
+  // calibration takes its band step.
   task automatic mode_cold();
     real stop = 40e-6;
+    int retry = 0;
     void'($value$plusargs("stop=%g", stop));
+    void'($value$plusargs("retry=%d", retry));
     case_name = "cold";
+    if (retry != 0) run_drift = retry_drift(RATIO * fref, nearest_band(RATIO * fref));
     cold_start(fref, stop, 1e-6);
     $display("lock_time_us = %.4f", run_settle >= 0.0 ? run_settle * 1e6 : -1.0);
     $display("band = %0d", run_band);
     $display("pump_code = %0d", run_code);
     $display("vctrl_locked_v = %.4f", run_vctrl);
     $display("cal_fail = %0d", run_cal_fail);
+    $display("band_steps = %0d", run_band_steps);
     $display("lock = %0d", run_lock);
   endtask
 
@@ -935,7 +1277,8 @@ module logic_tb;
     else if (mode == "step") mode_step();
     else begin
       if (!(mode inside {"all", "registers", "preset", "cold_start", "retry", "half_step", "cal_fail", "slip",
-                         "stuck", "resolution", "count_error", "sample_sweep", "range", "bandwidth"})) begin
+                         "stuck", "resolution", "count_error", "sample_sweep", "range", "bandwidth", "ref_stop",
+                         "ref_gap", "late_write", "osc_stop", "osc_late", "free_divider"})) begin
         case_name = mode;
         check(1'b0, "unknown case");
       end
@@ -952,6 +1295,12 @@ module logic_tb;
       if (mode == "all" || mode == "count_error")  case_count_error();
       if (mode == "all" || mode == "sample_sweep") case_sample_sweep();
       if (mode == "all" || mode == "range")        case_range();
+      if (mode == "all" || mode == "ref_stop")     case_ref_stop();
+      if (mode == "all" || mode == "ref_gap")      case_ref_gap();
+      if (mode == "all" || mode == "late_write")   case_late_write();
+      if (mode == "all" || mode == "osc_stop")     case_osc_stop();
+      if (mode == "all" || mode == "osc_late")     case_osc_late();
+      if (mode == "all" || mode == "free_divider") case_free_divider();
     end
 
     // MODEL ASSUMPTIONS

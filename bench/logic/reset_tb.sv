@@ -160,11 +160,15 @@ module reset_tb;
         default: random_write();
       endcase
 
-      // run 0.1 to 16 us, then reset at a random instant
+      // run 0.1 to 16 us, then reset at a random instant, in some rounds with the clocks stopped
+      // or with clk_ctrl alone stopped long enough for the reference watchdog to trip
       #(100000 + 1000 * ($unsigned($random(seed)) % 16000));
       if (round % 2 == 1) begin
         ctrl_running    = 1'b0;
         divider_running = 1'b0;
+      end else if (round % 4 == 2) begin
+        ctrl_running = 1'b0;
+        #50000;
       end
       #($unsigned($random(seed)) % 12800);
       rst_n = 1'b0;
