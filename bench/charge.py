@@ -11,8 +11,11 @@ REFERENCE = 312.5e6
 PERIOD = 1 / REFERENCE
 PUMP_UNIT = 4e-6
 START = 2e-9
-SKIPPED = 6
-COUNTED = 12
+# Read again on the waveforms of a sign-off run made with 6 skipped and 12 counted cycles,
+# 4 and 8 give the net charge within 0.01 fC at every corner and vctrl (0.003 fC at the
+# worst case, tt and 0.80 V).
+SKIPPED = 4
+COUNTED = 8
 SKEW_SKIPPED = 2
 SKEW_COUNTED = 4
 # The net charge is a small difference of two 5 fC pulses. At tt, 0.80 V, 10 ps steps read

@@ -78,7 +78,7 @@ Registers
      - 0x98
    * - 4
      - status (read)
-     - 0 lock, 1 cal_fail, 2 lock_lost (sticky until the next start), 3 busy
+     - 0 lock, 1 cal_fail, 2 lock_lost (sticky until the next start), 3 busy, 4 osc_fail
      - 0x00
    * - 5
      - band result (read)
@@ -93,7 +93,7 @@ Registers
      - reads 0
      - 0x00
 
-Writes to addresses 4 to 7 are ignored. Start wins when start and preset_start are written together. The windows are latched at each start. In idle, after reset, the PFD is off, both outputs are gated off, and band and pump code follow their registers.
+Writes to addresses 4 to 7 are ignored. Start wins when start and preset_start are written together. The band and pump overrides (override bit and value) and the windows are latched by the start or preset_start write and hold through that start's retries and automatic restarts, so a write during a start acts at the next one. auto_restart and the two output enables act at once. In idle, after reset, the PFD is off, both outputs are gated off, and band and pump code follow their registers.
 
 Start-up and lock
 -----------------
@@ -131,13 +131,50 @@ A write of start runs the cold start. Times are for a 312.5 MHz reference and th
      - repeat of the gain counts
      - 3.8 us more
 
-The code is set so that the crossover Icp R1 Kv / (2 pi N) is fref/125, which puts the closed-loop -3 dB bandwidth near 3.7 MHz. cal_fail is set when no band brackets the target or the code would leave 1 to 31. It leaves the PFD off with force 01 and the outputs off until the next start, and auto_restart does not act on it.
+The search also checks that the oscillator runs. Band 8 to band 4 or 12 moves the count by 2.9 to 4.4% over the tt, ss and ff fits, so the second search count must differ from the first by 1/64 to 1/16 of the count, upward for band 4 and downward for band 12. A divider that runs free with no input gives a count in range that does not move with the band, and this check stops it. A count window in which any clk_ctrl cycle adds fewer than 8 counts (16 is nominal) is not taken as a reading. Either fault sends the start back to the bias wait, eight attempts in all, which waits 16.7 us for a silent oscillator and 25.2 us for a free-running divider before osc_fail is set. With the band override the search is skipped, and the up count must instead lie at least 1/256 of the count above the down count. The checks use the search's own counts, so a cold start takes no longer.
+
+The code is set so that the crossover Icp R1 Kv / (2 pi N) is fref/125, which puts the closed-loop -3 dB bandwidth near 3.7 MHz. cal_fail is set when no band brackets the target or the code would leave 1 to 31, and osc_fail when the oscillator has not answered after the eighth attempt. Either leaves the PFD off with force 01 and the outputs off until the next start, and auto_restart does not act on it.
 
 After lock the logic compares its coherent quarter-cycle phase (the fvco/8 count less 16 a clk_ctrl cycle, never cleared) with its value at lock. A change of more than two quarters is a cycle slip. It gates both outputs off, clears lock and sets lock_lost, and with auto_restart the cold start runs again. A change of one quarter is the counter's own dither near its sampling edge and is not a slip.
 
+The reference is watched from the fdiv domain, which keeps running while the oscillator does. A flip-flop toggled by clk_ctrl reaches the fdiv domain through two flip-flops, and eight fdiv edges with no change of it set a stall flag. That is 35.9 ns after the last clk_ctrl edge at 312.5 MHz (the eleventh fdiv edge). The flag clears lock and gates both outputs off at once, without waiting for clk_ctrl, and lock_lost reads as set. When clk_ctrl returns, the flag reaches the clk_ctrl domain through a two-flip-flop synchroniser, the sequencer takes it, and only then is the flag in the fdiv domain released. After lock, auto_restart then runs the cold start again; without it the logic stays lost with the outputs off. A stall during a start restarts that start from the bias wait without setting lock_lost, because a gap in a count window corrupts the count. A clk_ctrl period holds 4 fdiv periods in lock and 3.6 to 4.5 at any band, force mode and reference, so no band change or force mode can reach eight. Reset clears both domains, and the count is armed only by the first clk_ctrl edge after reset, since the clk_ctrl domain leaves reset after the fdiv domain. Gaps too short for the watchdog are caught by the counter: a clk_ctrl cycle that adds more than 24 counts (14 to 18 at any band) restarts the start, which covers gaps over about 6 ns. After lock the slip detector sees gaps over about 2 ns. When the oscillator stops, fdiv stops with it and the watchdog is silent, and the slip detector clears lock within 45 ns. The restart that follows waits for the oscillator as a first start does.
+
 A preset start skips the search and the calibration. It takes band and pump code from the registers, releases the force and enables the PFD on the clk_ctrl edge that takes the write. The loop bench uses it.
 
-The logic synthesises to 3381 cells of the kit's standard cells (53,855 um2, 490 flip-flops, no latch), from a Yosys run (read_slang, synth, mapping to the typical 1.2 V library) made outside CI and not kept. The flow (timing, routing) is not built yet.
+The logic bench (bench/logic/logic_tb.sv, Verilator around the real-number models with the tt fit) holds the start against a stopped reference, late register writes and a silent oscillator. Its figures are deterministic, and these are from its run in the sign-off run below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what happens
+     - result
+   * - reference held still 1 us and 5 us after lock
+     - lock and outputs off, lock_lost set, cold start again when it returns
+     - off 35.9 ns after the last clk_ctrl edge, relocked at band 5, code 15 after 15.8 and 15.6 us
+   * - the same with auto_restart off
+     - the logic stays lost
+     - outputs off, lock_lost set, busy clear
+   * - 60 ns gap of the reference in each of the eight count windows, and a 10 ns gap in the up count
+     - the start restarts
+     - every start locks at band 5, code 15, with no lock_lost
+   * - each writable register written during each of seven steps of a start (28 starts)
+     - the write acts at the next start
+     - every start ends at band 5, code 15, within 0.1 us of the undisturbed lock flag
+   * - oscillator stopped for 5 us after lock
+     - outputs off, relock after it returns
+     - off after 44.8 ns, relocked at band 5, code 15 14.9 us after it returns
+   * - oscillator starting 1, 4, 8 and 15 us late
+     - lock at the undisturbed point
+     - band 5, code 15 in every case
+   * - oscillator starting 30 us late
+     - osc_fail
+     - osc_fail at 16.7 us, never a lock
+   * - divider running free with no input, with and without the band override
+     - osc_fail
+     - osc_fail, never a lock, no cal_fail
+
+The logic synthesises to 3938 cells of the kit's standard cells (61,024 um2, 543 flip-flops, no latch), from a Yosys run (read_slang, synth, mapping to the typical 1.2 V library) made outside CI and not kept. The flow (timing, routing) is not built yet.
 
 Loop model
 ----------
@@ -200,7 +237,7 @@ The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 
 
 The margin is 60 degrees rather than the 63 first planned, because the V2I and the tail pole lag by 4.3 degrees at 2.5 MHz at tt (6.1 at ss) and the PFD and divider add 0.8 degrees of delay. With the planted fault lpf_c2_unsized (C2 left at 4 pF), the margin at tt falls to 36.5 degrees and the bandwidth to 3.21 MHz, while the calibration picks the same codes, since it measures Icp R1 at DC.
 
-When the gain counts miss the target, the band steps once and the counts repeat. The logic bench's retry case (tt fit) reaches 20 ps 16.8 us after the start write, with the lock flag at 19.75 us.
+When the gain counts miss the target, the band steps once and the counts repeat. The logic bench's retry case, a 300 MHz cold start whose calibration needs that band step, reaches and stays within 20 ps 17.34 us after the start write with the tt fit (17.30 us with ss, 17.22 us with ff), against the 20 us of the lock_time row.
 
 Band and pump code are held once calibrated. The drift bench calibrates the model at -40 C and at 125 C (tt process) and checks each locked point at the other extreme with the codes held (drift bench of the sign-off run below, model fitted to the blocks with the extracted divider).
 

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import charge
 from metlc import measure, spice
 
-STEP = 5e-12
+STEP = 1e-12
 
 
 def pulse(t, start, width):
@@ -38,7 +38,7 @@ def write_run(folder, up_width, down_width, lag, cycles=charge.SKIPPED + charge.
 class Charge(unittest.TestCase):
     def test_each_side_and_the_net(self):
         with tempfile.TemporaryDirectory() as folder:
-            # the rectangles are sampled every 5 ps, so their widths are whole steps
+            # the rectangles are sampled every 1 ps, so their widths are whole steps
             write_run(folder, 200e-12, 180e-12, 0.0)
             found = charge.measured(folder, 1.2)
             self.assertAlmostEqual(found["up"] / 6.0e-15, 1.0, delta=0.01)
