@@ -360,6 +360,137 @@ def whole_deck(corner, band, code, vctrl, vc1, title, kick):
 """ + divider_start("xmacro.xcore.xrefbuf.", corner["vdd"]) + control_section(WHOLE_VECTORS)
 
 
+# CHECK RUN DECK: the core alone on transistors, its control lines from sources through kit buffers
+
+CONTROL_EDGE = 50e-12
+# The enable follows reference edge 7. The tank settles within about 10 ns of the start, but
+# the dividers' AC-coupled stages, the CML to CMOS converter most, move fdiv by about 17 ps
+# (tt) to 23 ps (ss) with a time constant of 3 to 4 ns.
+CHECK_ENABLE_INDEX = 7
+# the dividers' delay behind the tank moves by under this much in the last fdiv period before
+# the enable. Each period's move is about 0.4 of the one before, so less is still to come.
+DIVIDER_SETTLED = 1e-12
+CODE_LINES = ["icp4", "icp3", "icp2", "icp1", "icp0", "band3", "band2", "band1", "band0"]
+CHECK_PINS = ["enable", "force1", "force0"] + CODE_LINES + ["out5g_en", "out2g5_en"]
+
+CHECK_VECTORS = ["v(xcore.ref_int)", "v(fdiv)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(xcore.up)", "v(xcore.dn)",
+                 "v(enable)", "v(xcore.xvco.tail_gate)", "v(xcore.itail_ref)", "v(xcore.tank_p)", "v(xcore.tank_n)",
+                 "i(vdd)", "i(vdd_osc)"]
+
+
+def control_levels(band, code):
+    """Levels of the core's held control pins after a preset start, by pin name."""
+    if not 0 <= band < 16:
+        raise LoopError(f"band {band} is not a 4-bit code")
+    if not 0 <= code < 32:
+        raise LoopError(f"pump code {code} is not a 5-bit code")
+    levels = {"force1": 0, "force0": 0, "out5g_en": 1, "out2g5_en": 1}
+    levels.update({f"icp{bit}": code >> bit & 1 for bit in range(5)})
+    levels.update({f"band{bit}": band >> bit & 1 for bit in range(4)})
+    return levels
+
+
+def control_lines(corner, band, code, enable_at):
+    """Every control pin of the core from a 100 ohm source through a kit buffer.
+
+    The enable rises at enable_at and every other line holds its level from the start.
+    The code lines reach the core through the 10 ohm wire the macro gives them, and the
+    other buffers drive their pins directly, as in the macro.
+    """
+    vdd = corner["vdd"]
+    levels = control_levels(band, code)
+    text = "* CONTROL LINES\n"
+    for pin in CHECK_PINS:
+        if pin == "enable":
+            text += (f"venable enable_source 0 pulse(0 {vdd} {enable_at - CONTROL_EDGE / 2:.6e} {CONTROL_EDGE} "
+                     f"{CONTROL_EDGE} 1 2)\n")
+        else:
+            text += f"v{pin} {pin}_source 0 {levels[pin] * vdd:g}\n"
+        text += f"r{pin} {pin}_source {pin}_in 100\n"
+        if pin in CODE_LINES:
+            text += f"xb_{pin} b_{pin} {pin}_in vdd 0 sg13g2_buf_1\nxrb_{pin} b_{pin} {pin} Rparasitic r=10\n"
+        else:
+            text += f"xb_{pin} {pin} {pin}_in vdd 0 sg13g2_buf_1\n"
+    return text
+
+
+def core_instance():
+    return """xcore ref enable force1 force0 icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 out5g_en out2g5_en
++ out5g_p out5g_n out2g5_p out2g5_n clk_ctrl fdiv q1 q0 vdd vdd_osc 0 pll_core
+
+* LOADS
+* the logic's inputs, with their wires
+xrw_clk clk_ctrl i_clk Rparasitic r=10
+xc_clk i_clk 0 cparasitic c=50f
+xrw_fdiv fdiv i_fdiv Rparasitic r=10
+xc_fdiv i_fdiv 0 cparasitic c=20f
+xrw_q1 q1 i_q1 Rparasitic r=10
+xc_q1 i_q1 0 cparasitic c=10f
+xrw_q0 q0 i_q0 Rparasitic r=10
+xc_q0 i_q0 0 cparasitic c=10f
+* the macro's pins
+xs5 out5g_p out5g_n 0 sampler
+xs25 out2g5_p out2g5_n 0 sampler
+xw5p out5g_p 0 cparasitic c=20f
+xw5n out5g_n 0 cparasitic c=20f
+xw25p out2g5_p 0 cparasitic c=20f
+xw25n out2g5_n 0 cparasitic c=20f
+xwclk clk_ctrl 0 cparasitic c=20f
+"""
+
+
+def check_deck(corner, band, code, vctrl, vc1, enable_at, kick, title):
+    return decks.head(title, corner) + f"""
+.include "{corner['root']}/spice/pll_core.spice"
+.include "{corner['root']}/spice/sampler.spice"
+""" + decks.supplies(corner) + reference_source(corner) + control_lines(corner, band, code, enable_at) + """
+* CORE
+""" + core_instance() + f"""
+.ic v(xcore.vctrl)={vctrl} v(xcore.vc1)={vc1}
++ v(xcore.tank_p)={corner['vdd_osc'] + kick} v(xcore.tank_n)={corner['vdd_osc'] - kick}
+""" + divider_start("xcore.xrefbuf.", corner["vdd"]) + control_section(CHECK_VECTORS)
+
+
+def check_probe():
+    """Half a period after the reference edge two before the one the enable follows."""
+    return REFERENCE_START + (CHECK_ENABLE_INDEX - 1.5) * PERIOD
+
+
+def check_enable(shift):
+    """Halfway between reference edge CHECK_ENABLE_INDEX (0 the first) and the next, after the reference has moved by shift."""
+    return REFERENCE_START + REFERENCE_EDGE / 2 + (CHECK_ENABLE_INDEX + 0.5) * PERIOD + shift
+
+
+def check_end(shift):
+    """Just after the reference edge that closes CHECK_CYCLES compared periods."""
+    return REFERENCE_START + (CHECK_ENABLE_INDEX + 1 + CHECK_CYCLES) * PERIOD + shift + 0.4 * PERIOD
+
+
+def check_plan(probe, fdiv_last, reference_last):
+    """Reference shift, its moves and the enable time that give fdiv CHECK_START_ERROR of lead at the first compared pair."""
+    shift, moves = shift_plan(probe, fdiv_last, reference_last, CHECK_START_ERROR)
+    enable = check_enable(shift)
+    if moves[0][0] <= probe or moves[-1][0] > enable - PERIOD / 4:
+        raise LoopError("the reference moves before the probe or after the enable")
+    return shift, moves, enable
+
+
+def divider_delays(tank_edges, feedback_edges):
+    """Delay of each fdiv edge behind every RATIO-th tank edge, counted from the last one before the first fdiv edge.
+
+    A period that does not hold RATIO tank cycles shows as a jump of one tank period.
+    """
+    if not feedback_edges:
+        raise LoopError("no fdiv edge to time against the tank")
+    earlier = [index for index, t in enumerate(tank_edges) if t < feedback_edges[0]]
+    if not earlier:
+        raise LoopError("no tank edge before the first fdiv edge")
+    anchor = earlier[-1]
+    if anchor + RATIO * (len(feedback_edges) - 1) >= len(tank_edges):
+        raise LoopError("the tank edges end before the last fdiv edge")
+    return [t - tank_edges[anchor + RATIO * index] for index, t in enumerate(feedback_edges)]
+
+
 def reference_index(enable_edge):
     """Index of the reference edge (0 the first) that makes clk_ctrl edge enable_edge."""
     return 4 * (enable_edge - 1)
@@ -413,17 +544,17 @@ def align_reference(session, table, corner, enable_edge, error):
     shift, moves = shift_plan(probe, fdiv[-1], reference[-1], error)
     if moves[-1][0] > REFERENCE_START + first * PERIOD + shift:
         raise LoopError("the reference moves after the enabling edge")
-    width = PERIOD / 2 - REFERENCE_EDGE
-    for instant, delay in moves:
-        session.advance(instant)
-        session.send(f"alter @vref[pulse] = [ 0 {vdd} {delay:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {width} {PERIOD} ]")
+    move_reference(session, vdd, moves)
     print(f"reference_shift_ps = {shift * 1e12:.2f}")
     return shift
 
 
-def last_compared(enable_edge, cycles, shift):
-    """Time just after the reference edge that closes cycles compared periods after the enable."""
-    return REFERENCE_START + (reference_index(enable_edge) + 1 + cycles) * PERIOD + shift + 0.4 * PERIOD
+def move_reference(session, vdd, moves):
+    """Runs to each (time, delay) of moves and gives the reference source that delay there."""
+    width = PERIOD / 2 - REFERENCE_EDGE
+    for instant, delay in moves:
+        session.advance(instant)
+        session.send(f"alter @vref[pulse] = [ 0 {vdd} {delay:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {width} {PERIOD} ]")
 
 
 # RUNS
@@ -756,43 +887,49 @@ def settling_run(corner, result, band, code):
 def check_run(corner, result, band, code, vctrl, vc1):
     vdd = corner["vdd"]
     folder = os.path.join(corner["folder"], "check")
-    enable_edge = preset_writes(band, code, preset_edge=WHOLE_PRESET_EDGE)[-1][0]
-    title = "metlc check run: the whole schematic deck through metlc, ten cycles from the settled point"
+    title = "metlc check run: the core on transistors, control lines through kit buffers, ten cycles from the settled point"
     wall, cpu = clock.time(), cpu_minutes()
-    build_logic(corner, folder)
-    longest = last_compared(enable_edge, CHECK_CYCLES, PERIOD / 2)
-    probe = probe_time(enable_edge)
-    session, start = whole_start(corner, lambda kick: whole_deck(corner, band, code, vctrl, vc1, title, kick),
-                                 folder, "check", longest + PERIOD, probe, PROBE_VECTORS)
+    probe = check_probe()
+    deck = lambda kick: check_deck(corner, band, code, vctrl, vc1, check_enable(0.0), kick, title)
+    session, start = whole_start(corner, deck, folder, "check", check_end(PERIOD / 2) + PERIOD, probe,
+                                 ["v(fdiv)", "v(xcore.ref_int)"])
     try:
-        shift = align_reference(session, start, corner, enable_edge, CHECK_START_ERROR)
-        session.advance(last_compared(enable_edge, CHECK_CYCLES, shift))
-        table = session.write("check", WHOLE_VECTORS)
+        fdiv = rising(start, "v(fdiv)", vdd)
+        reference = rising(start, "v(xcore.ref_int)", vdd)
+        if not fdiv or not reference:
+            raise LoopError(f"no fdiv or ref_int edge before {probe * 1e9:.2f} ns")
+        shift, moves, planned = check_plan(probe, fdiv[-1], reference[-1])
+        session.send(f"alter @venable[pulse] = [ 0 {vdd} {planned - CONTROL_EDGE / 2:.6e} {CONTROL_EDGE} "
+                     f"{CONTROL_EDGE} 1 2 ]")
+        move_reference(session, vdd, moves)
+        session.advance(check_end(shift))
+        table = session.write("check", CHECK_VECTORS)
         session.close()
     except BaseException:
         session.abandon()
         raise
-    enabled = enable_time(table, "v(xmacro.enable)", vdd)
-    check_start(table, "v(xmacro.xcore.up)", "v(xmacro.xcore.dn)", "v(xmacro.xcore.vctrl)", "v(xmacro.xcore.vc1)",
-                vdd, enabled, (vctrl, vc1))
-    pairs = compared_pairs(table, "v(xmacro.xcore.ref_int)", "v(xmacro.fdiv)", vdd, enabled)
+    print(f"reference_shift_ps = {shift * 1e12:.2f}")
+    enabled = enable_time(table, "v(enable)", vdd)
+    if abs(enabled - planned) > 0.1e-9:
+        raise LoopError(f"the PFD enable rose at {enabled * 1e9:.3f} ns, not at the planned {planned * 1e9:.3f} ns")
+    check_start(table, "v(xcore.up)", "v(xcore.dn)", "v(xcore.vctrl)", "v(xcore.vc1)", vdd, enabled, (vctrl, vc1))
+    pairs = compared_pairs(table, "v(xcore.ref_int)", "v(fdiv)", vdd, enabled)
     if len(pairs) < CHECK_CYCLES + 1:
         raise LoopError(f"{len(pairs)} reference edges after the enable, expected {CHECK_CYCLES + 1}")
     pairs = pairs[:CHECK_CYCLES + 1]
     time = table["time"]
 
     # count: every fdiv period between the compared edges holds 32 oscillator cycles
-    feedback_edges = rising(table, "v(xmacro.fdiv)", vdd)
-    tank = [p - n for p, n in zip(table["v(xmacro.xcore.tank_p)"], table["v(xmacro.xcore.tank_n)"])]
+    feedback_edges = rising(table, "v(fdiv)", vdd)
+    tank = [p - n for p, n in zip(table["v(xcore.tank_p)"], table["v(xcore.tank_n)"])]
     tank_edges = measure.crossings(time, tank, 0.0, "rise")
     used = [t for t in feedback_edges if pairs[0][0] - PERIOD / 2 <= t <= pairs[-1][0] + PERIOD / 2]
     counts = [sum(1 for t in tank_edges if a <= t < b) for a, b in zip(used, used[1:])]
     if len(counts) != CHECK_CYCLES:
         raise LoopError(f"{len(counts)} fdiv periods in the check run, expected {CHECK_CYCLES}")
 
-    # before the enable the oscillator must have settled from the band change: its fdiv
-    # periods may differ from the reference period, but must no longer move, and from the
-    # reference's alignment on the tank must stay within the vco bench's settling band
+    # settled at the enable: the fdiv periods no longer move, the tank holds its frequency from
+    # the alignment on, and the dividers' delay behind the tank has stopped moving
     before = [t for t in feedback_edges if t < enabled][-3:]
     if len(before) < 3:
         raise LoopError("fewer than three fdiv edges before the enable")
@@ -805,29 +942,34 @@ def check_run(corner, result, band, code, vctrl, vc1):
     tank_ppm = max(abs(span / spans[-1] - 1) for span in spans) * 1e6
     if tank_ppm > TANK_SETTLED * 1e6:
         raise LoopError(f"the tank frequency still moves by {tank_ppm:.0f} ppm between the alignment and the enable")
+    delays = divider_delays(tank_edges, before)
+    divider_step = delays[-1] - delays[-2]
+    if abs(divider_step) > DIVIDER_SETTLED:
+        raise LoopError(f"the dividers' delay behind the tank still moves by {divider_step * 1e12:.2f} ps a period at the enable")
 
     # correction: a fast oscillator (fdiv leading, positive error) must pull vc1 down
     first, last = pairs[0][1], pairs[-1][1]
-    vc1_start = measure.value_at(time, table["v(xmacro.xcore.vc1)"], pairs[0][0] - PERIOD / 4)
-    vc1_end = measure.value_at(time, table["v(xmacro.xcore.vc1)"], pairs[-1][0] - PERIOD / 4)
+    vc1_start = measure.value_at(time, table["v(xcore.vc1)"], pairs[0][0] - PERIOD / 4)
+    vc1_end = measure.value_at(time, table["v(xcore.vc1)"], pairs[-1][0] - PERIOD / 4)
     change = vc1_end - vc1_start
     wrong_sign = 0 if change != 0 and (change > 0) == (first < 0) else 1
     power = [-(vdd * a + corner["vdd_osc"] * b) for a, b in zip(table["i(vdd)"], table["i(vdd_osc)"])]
     check_errors = [e for _, e in pairs]
     write_errors(os.path.join(corner["folder"], "check_error.csv"), pairs)
 
-    print("# check run: the whole schematic deck through metlc, logic in d_cosim, ten reference cycles")
+    print("# check run: the core on transistors, control lines from sources through kit buffers, ten reference cycles")
     print(f"check_enable_ns = {enabled * 1e9:.3f}")
+    print(f"check_stop_ns = {time[-1] * 1e9:.3f}")
     print(f"check_fdiv_period_offset_ppm = {offset_ppm:.1f}")
     print(f"check_fdiv_period_drift_ppm = {drift_ppm:.1f}")
     print(f"check_tank_settle_ppm = {tank_ppm:.1f}")
+    print(f"check_divider_step_ps = {divider_step * 1e12:.3f}")
     print(f"check_start_error_ps = {first * 1e12:.2f}")
     print(f"check_end_error_ps = {last * 1e12:.2f}")
     print(f"vc1_change_mv = {change * 1e3:.4f}")
     print(f"wrong_sign = {wrong_sign}")
     print(f"count_errors = {sum(1 for count in counts if count != RATIO)}")
     print(f"power_mw = {measure.integral(time, power, pairs[-5][0], time[-1]) / (time[-1] - pairs[-5][0]) * 1e3:.3f}")
-    print(f"lock_flag_check = {int(table['v(lock)'][-1] > vdd / 2)}")
     report_minutes("check", wall, cpu)
 
     model_errors, _ = model_step(corner, result, band, code, vctrl, vc1, first, os.path.join(folder, "model"),

@@ -386,3 +386,121 @@ class CodeBits(unittest.TestCase):
             decks.code_bits("icp", 32, 5)
         with self.assertRaises(ValueError):
             decks.code_bits("force", -1, 2)
+
+
+class CheckDeck(unittest.TestCase):
+    corner = {"vdd": 1.2}
+
+    @staticmethod
+    def lines(text):
+        return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line and not line.startswith("*")}
+
+    def test_each_bit_drives_its_own_buffer_and_core_pin(self):
+        band, code = 0b0101, 0b10011
+        devices = self.lines(loop.control_lines(self.corner, band, code, 20e-9))
+        expected = {f"band{bit}": band >> bit & 1 for bit in range(4)}
+        expected.update({f"icp{bit}": code >> bit & 1 for bit in range(5)})
+        expected.update({"force1": 0, "force0": 0, "out5g_en": 1, "out2g5_en": 1})
+        for pin, level in expected.items():
+            self.assertEqual(devices[f"v{pin}"], [f"{pin}_source", "0", f"{level * 1.2:g}"], pin)
+            self.assertEqual(devices[f"r{pin}"], [f"{pin}_source", f"{pin}_in", "100"], pin)
+            buffer = devices[f"xb_{pin}"]
+            self.assertEqual(buffer[1:], [f"{pin}_in", "vdd", "0", "sg13g2_buf_1"], pin)
+            if pin in loop.CODE_LINES:
+                self.assertEqual(devices[f"xrb_{pin}"], [buffer[0], pin, "Rparasitic", "r=10"], pin)
+            else:
+                self.assertEqual(buffer[0], pin)
+        self.assertEqual(devices["xb_enable"], ["enable", "enable_in", "vdd", "0", "sg13g2_buf_1"])
+
+    def test_enable_rises_once_with_a_real_edge(self):
+        devices = self.lines(loop.control_lines(self.corner, 3, 7, 20e-9))
+        source = " ".join(devices["venable"])
+        values = [float(word) for word in source[source.index("pulse(") + 6: source.rindex(")")].split()]
+        self.assertEqual(values[:2], [0, 1.2])
+        self.assertAlmostEqual(values[2] + values[3] / 2, 20e-9, delta=1e-15)
+        self.assertEqual(values[3], loop.CONTROL_EDGE)
+        self.assertGreater(values[5], 1e-3)
+
+    def test_core_pins_in_the_order_of_pll_core(self):
+        with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "pll_core.spice")) as handle:
+            text = handle.read().replace("\n+", " ")
+        header = next(line for line in text.splitlines() if line.lower().startswith(".subckt pll_core"))
+        ports = [word.replace("[", "").replace("]", "") for word in header.split()[2:]]
+        instance = loop.core_instance().replace("\n+", " ").splitlines()[0].split()
+        self.assertEqual(instance[-1], "pll_core")
+        nodes = ["vss" if node == "0" else node for node in instance[1:-1]]
+        self.assertEqual(nodes, ports)
+
+    def test_codes_that_do_not_fit_fail(self):
+        for band, code in ((16, 3), (-1, 3), (4, 32), (4, -1)):
+            with self.assertRaises(loop.LoopError):
+                loop.control_lines(self.corner, band, code, 20e-9)
+
+
+class CheckTiming(unittest.TestCase):
+    def test_moves_and_enable_come_before_the_first_compared_pair(self):
+        probe = loop.check_probe()
+        # ref_int's last edge before the probe, 60 ps behind its source
+        reference_last = loop.REFERENCE_START + loop.REFERENCE_EDGE / 2 + (loop.CHECK_ENABLE_INDEX - 2) * loop.PERIOD + 60e-12
+        for fdiv_last in [probe - k * 0.29e-9 for k in range(12)]:
+            shift, moves, enable = loop.check_plan(probe, fdiv_last, reference_last)
+            self.assertGreater(moves[0][0], probe)
+            self.assertLess(moves[-1][0], enable - loop.PERIOD / 4)
+            # the first ref_int edge after the enable comes half a period later, with fdiv ahead by the error
+            first = reference_last + 3 * loop.PERIOD + shift
+            self.assertAlmostEqual(first - enable, loop.PERIOD / 2 + 60e-12, delta=1e-15)
+            cycles = (first - loop.CHECK_START_ERROR - fdiv_last) / loop.PERIOD
+            self.assertAlmostEqual(cycles, round(cycles), delta=1e-9)
+            self.assertGreater(first - loop.CHECK_START_ERROR - enable, 1e-9)
+            self.assertAlmostEqual(loop.check_end(shift) - first, (loop.CHECK_CYCLES + 0.4) * loop.PERIOD - 110e-12,
+                                   delta=1e-15)
+
+    def test_the_run_is_short(self):
+        self.assertLess(loop.check_end(loop.PERIOD / 2), 62e-9)
+        self.assertGreater(loop.check_probe(), 10e-9)
+
+
+class DividerDelay(unittest.TestCase):
+    tank = [k * 100e-12 for k in range(400)]
+
+    def test_delay_behind_every_32nd_tank_edge(self):
+        feedback = [1.05e-9 + k * 3.2e-9 + 0.5e-12 * k for k in range(10)]
+        delays = loop.divider_delays(self.tank, feedback)
+        self.assertAlmostEqual(delays[0], 50e-12, delta=1e-18)
+        self.assertAlmostEqual(delays[-1] - delays[0], 4.5e-12, delta=1e-18)
+
+    def test_a_missing_tank_cycle_shows_as_a_period(self):
+        feedback = [1.05e-9 + k * 3.2e-9 for k in range(5)] + [1.05e-9 + k * 3.2e-9 - 100e-12 for k in range(5, 10)]
+        delays = loop.divider_delays(self.tank, feedback)
+        self.assertAlmostEqual(delays[-1] - delays[0], -100e-12, delta=1e-18)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(loop.LoopError):
+            loop.divider_delays(self.tank, [])
+        with self.assertRaises(loop.LoopError):
+            loop.divider_delays(self.tank, [0.0])
+        with self.assertRaises(loop.LoopError):
+            loop.divider_delays(self.tank, [39.0e-9, 42.2e-9])
+
+
+class ReferenceMoves(unittest.TestCase):
+    class Recorder:
+        def __init__(self):
+            self.calls = []
+
+        def advance(self, until):
+            self.calls.append(("advance", until))
+
+        def send(self, *commands):
+            self.calls.append(("send",) + commands)
+
+    def test_each_move_is_made_at_its_time(self):
+        session = self.Recorder()
+        loop.move_reference(session, 1.2, [(10e-9, 0.7e-9), (13.2e-9, 0.9e-9)])
+        self.assertEqual([call[0] for call in session.calls], ["advance", "send", "advance", "send"])
+        self.assertEqual(session.calls[0][1], 10e-9)
+        self.assertEqual(session.calls[2][1], 13.2e-9)
+        words = session.calls[3][1].split()
+        self.assertEqual(words[:3], ["alter", "@vref[pulse]", "="])
+        self.assertAlmostEqual(float(words[6]), 0.9e-9, delta=1e-15)
+        self.assertAlmostEqual(float(words[-2]), loop.PERIOD, delta=1e-15)
