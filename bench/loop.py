@@ -37,9 +37,15 @@ CHECK_START_ERROR = 175e-12
 FULL_START_ERROR = 400e-12
 PROBE_MARGIN = 20e-12
 
-# a settled run has under this much transient left at the start of its lock window
+# KLU ran the check deck about a sixth faster than Sparse with the same figures (one run of each
+# at tt from the same start: every printed figure equal, 5.2 against 6.3 CPU-minutes); the
+# settling run gains about 5% and keeps Sparse
+CHECK_SOLVER = "option klu\n"
+
+# a settled run has under this much transient left at the start of its lock window, and the
+# first reading comes where the model has settled that far
 SETTLED = 2e-12
-MODEL_BAND = 1e-12
+MODEL_BAND = 2e-12
 MODEL_STOP = 2.5e-6
 # the settling run is first read where the model has settled, then every LOCK_CYCLES
 # until it has settled too and the logic holds lock, for at most this long past the
@@ -52,10 +58,12 @@ UNSETTLED_PPM = 1000
 TANK_SETTLED = 5e-4
 TANK_SPAN = 8
 
-# tuning runs, read well after the oscillator has settled from its start
+# tuning runs, read well after the oscillator has settled from its start (its frequency
+# relaxes with a time constant near 2.5 ns); 10 to 20 ns read within 12 ppm of 15 to 30 ns
+# in the tt and ss tuning runs of an earlier loop bench
 TUNE_SPREAD = 0.06
-TUNE_STOP = 30e-9
-TUNE_SETTLED = 15e-9
+TUNE_STOP = 20e-9
+TUNE_SETTLED = 10e-9
 
 # register writes: (clk_ctrl edge, address, data); edge 1 is the first, and the reset
 # synchroniser releases the registers after edge 2. The band written on edge 3 reaches
@@ -217,12 +225,12 @@ def preset_writes(band, code, windows=None, preset_edge=None):
     return writes
 
 
-def control_section(vectors):
+def control_section(vectors, solver=""):
     """Saved vectors and run settings; the bench drives the transient through a Session."""
     return f""".save {' '.join(vectors)}
 .control
 set num_threads=1
-set wr_singlescale
+{solver}set wr_singlescale
 set wr_vecnames
 option numdgt=12
 .endc
@@ -448,7 +456,7 @@ def check_deck(corner, band, code, vctrl, vc1, enable_at, kick, title):
 """ + core_instance() + f"""
 .ic v(xcore.vctrl)={vctrl} v(xcore.vc1)={vc1}
 + v(xcore.tank_p)={corner['vdd_osc'] + kick} v(xcore.tank_n)={corner['vdd_osc'] - kick}
-""" + divider_start("xcore.xrefbuf.", corner["vdd"]) + control_section(CHECK_VECTORS)
+""" + divider_start("xcore.xrefbuf.", corner["vdd"]) + control_section(CHECK_VECTORS, CHECK_SOLVER)
 
 
 def check_probe():

@@ -3,6 +3,8 @@ import math
 import os
 import sys
 
+import numpy
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
 
 from metlc import decks, measure, spice
@@ -10,19 +12,25 @@ from metlc import decks, measure, spice
 REFERENCE = 312.5e6
 PERIOD = 1 / REFERENCE
 VMID = 0.575
-FIT_BANDS = (0, 8, 15)
-FIT_VOLTAGES = (0.35, 0.45, 0.575, 0.70, 0.80)
+# band 8 also at vmid, where the band search holds vc1 and the divider deck takes its swing
+FIT_POINTS = [(band, v) for band in (0, 8, 15) for v in (0.35, 0.50, 0.65, 0.80)] + [(8, VMID)]
+# middle bands inside the window, where the loop locks, and off the fit's voltages
+HELD_OUT = [(5, 0.425), (10, 0.725)]
 PUMP_CODES = (1, 2, 4, 8, 16, 24, 31)
 PUMP_VOLTAGES = (0.35, 0.425, 0.50, 0.575, 0.65, 0.725, 0.80)
 TEST_CODE = 3
 FORCE_PROBE = 5e-6
-# The tank's frequency settles late, after the tail gate and the swing recover from the start.
-# Against 20 to 30 ns of a 30 ns run, the 6 to 8.5 ns read of band 8 at tt sits 58 ppm low at
-# 0.35 V and 134 ppm high at 0.80 V (5 to 8.5 ns: 83 and 166 ppm), so Kv reads about 0.8% high.
-# The logic's calibration sees the same curve, so only the rounding of the pump code feels it.
-OSC_STOP = 8.5e-9
-OSC_SETTLED = 6e-9
-OSC_DRIFT = 1e-3
+# The tank's frequency settles for tens of ns after the start, mostly as vbias_var recovers
+# (about 2.5 ns) from the charge the varactors draw while the swing builds. The run is read as
+# an exponential through the mean frequency of each 0.5 ns window from 2 to 5.5 ns. Against
+# 20 to 30 ns of 30 ns runs (14 runs at tt, ss and ff) that read within 89 ppm (45 ppm rms),
+# where the mean from 6 to 8.5 ns of an 8.5 ns run read up to 288 ppm high.
+OSC_STOP = 5.5e-9
+OSC_READ = 2e-9
+OSC_WINDOW = 0.5e-9
+OSC_TAUS = (1.5e-9, 4e-9)
+OSC_DRIFT = 1e-3  # step the exponential still has at the end of the run
+OSC_RESIDUAL = 1e-4  # rms of the windows about the exponential
 FILTER_FREQUENCIES = (0.5e6, 1e6, 2.5e6, 5e6, 10e6)
 TAIL_VOLTAGES = (0.35, 0.575, 0.80)
 EDGE_STOP = 15e-9
@@ -61,7 +69,37 @@ def oscillator_job(corner, root, band, vctrl):
     return (deck, folder, "osc"), folder
 
 
+def settled_frequency(edges, start=OSC_READ, stop=OSC_STOP, window=OSC_WINDOW, taus=OSC_TAUS, steps=60):
+    """(settled frequency, step left at stop, rms about the fit), the last two as shares.
+
+    The mean frequency of each window between start and stop is fitted with
+    f + a exp(-(t - stop) / tau), tau searched between taus.
+    """
+    bounds = numpy.arange(start, stop + window / 2, window)
+    if len(bounds) < 5:
+        raise BlockError(f"fewer than four windows of {window:.2e} s between {start:.2e} and {stop:.2e} s")
+    edges = numpy.asarray(edges)
+    middles, means = [], []
+    for low, high in zip(bounds, bounds[1:]):
+        inside = edges[(edges >= low) & (edges <= high)]
+        if len(inside) < 3:
+            raise BlockError(f"only {len(inside)} rising crossings between {low:.3e} and {high:.3e} s")
+        middles.append(0.5 * (inside[0] + inside[-1]))
+        means.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    middles, means = numpy.array(middles), numpy.array(means)
+    best = None
+    for tau in numpy.geomspace(taus[0], taus[1], steps):
+        basis = numpy.vstack([numpy.ones_like(middles), numpy.exp(-(middles - stop) / tau)]).T
+        coefficients = numpy.linalg.lstsq(basis, means, rcond=None)[0]
+        residual = float(numpy.sum((basis @ coefficients - means) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, coefficients)
+    residual, (settled, step) = best
+    return float(settled), float(step / settled), (residual / len(means)) ** 0.5 / float(settled)
+
+
 def oscillator_frequency(folder):
+    """Settled frequency of an oscillator run and the step it had left at its end, as a share."""
     table = _table(folder, "wave.txt", ["time", "v(tank_p)", "v(tank_n)"])
     time = table["time"]
     if time[-1] < OSC_STOP * 0.999:
@@ -70,13 +108,12 @@ def oscillator_frequency(folder):
     swing = max(differential[len(differential) // 2:]) - min(differential[len(differential) // 2:])
     if swing < 0.05:
         raise BlockError(f"{folder}: the tank does not oscillate ({swing:.3f} V peak to peak)")
-    early = measure.frequency(time, differential, start=OSC_SETTLED, stop=0.5 * (OSC_SETTLED + OSC_STOP))
-    late = measure.frequency(time, differential, start=0.5 * (OSC_SETTLED + OSC_STOP), stop=OSC_STOP)
-    whole = measure.frequency(time, differential, start=OSC_SETTLED, stop=OSC_STOP)
-    drift = abs(late - early) / whole
-    if drift > OSC_DRIFT:
-        raise BlockError(f"{folder}: the frequency still moves by {drift * 100:.3f}% between the halves of its window")
-    return whole, drift
+    frequency, step, rms = settled_frequency(measure.crossings(time, differential, 0.0, "rise"))
+    if rms > OSC_RESIDUAL:
+        raise BlockError(f"{folder}: the frequency does not settle as one exponential ({rms * 100:.3f}% rms about it)")
+    if abs(step) > OSC_DRIFT:
+        raise BlockError(f"{folder}: the frequency is still {step * 100:+.3f}% from settled at the end of the run")
+    return frequency, step
 
 
 # PUMP
@@ -385,7 +422,7 @@ def tank_swing(folder):
     """Frequency, amplitude of each side and common level of the tank in an oscillator run."""
     frequency, _ = oscillator_frequency(folder)
     table = _table(folder, "wave.txt", ["time", "v(tank_p)", "v(tank_n)"])
-    settled = [index for index, t in enumerate(table["time"]) if t >= OSC_SETTLED]
+    settled = [index for index, t in enumerate(table["time"]) if t >= 0.5 * (OSC_READ + OSC_STOP)]
     sides = [[table[name][index] for index in settled] for name in ("v(tank_p)", "v(tank_n)")]
     amplitude = sum(max(side) - min(side) for side in sides) / 4
     common = sum(p + n for p, n in zip(*sides)) / (2 * len(settled))

@@ -71,6 +71,11 @@ def run(corner=None, folder=None, emit=print):
             after = held(*fits[checked], start["band"], start["code"], reference)
             cases[(calibrated, checked, label)] = (reference, start, before, after)
 
+    emit("# oscillator fit against its held-out runs at each temperature")
+    for label, (_, info) in fits.items():
+        emit(f"fit_holdout_error_{label}_pct = {info['held_out_error'] * 100:.4f}")
+        emit(f"osc_settling_{label}_pct = {info['settling'] * 100:.4f}")
+
     emit("# codes set by a cold start at one temperature, held at the other")
     lost = []
     for (calibrated, checked, label), (reference, start, before, after) in cases.items():

@@ -25,77 +25,69 @@ class FitError(Exception):
 def fit_oscillator(points, vmid):
     """1/f^2 = c_band sum_i (a_i + b_i band) (v - vmid)^i from (band, vctrl, frequency) points.
 
-    A cubic through each band's points gives the shape, taken linear in the band code, and
-    its value at vmid the band line. The bank's steps shrink towards the high codes, so the
-    line bows; with three bands or more the factors c_band put the bands on a parabola
-    through those values at vmid.
+    A cubic through each band that has ORDER + 1 control voltages or more gives the shape,
+    taken linear in the band code. The bank's steps shrink towards the high codes, so the
+    line bows: every band's ratio to the line (at vmid for a shape band, at its own points
+    for the others) puts the factors c_band on a parabola, once three bands are known.
     """
     for band, vctrl, value in points:
         if not (math.isfinite(value) and value > 0 and math.isfinite(vctrl)):
             raise FitError(f"band {band} at {vctrl} V has no valid frequency")
+    if not all(0 <= band < BANDS for band, _, _ in points):
+        raise FitError(f"band codes run from 0 to {BANDS - 1}")
     curves = {}
     for band in sorted({band for band, _, _ in points}):
         mine = [(v - vmid, SCALE / f ** 2) for b, v, f in points if b == band]
-        if len({round(x, 6) for x, _ in mine}) < ORDER + 1:
-            raise FitError(f"band {band} has fewer than {ORDER + 1} control voltages")
-        x, y = numpy.array(mine).T
-        curves[band] = numpy.polyfit(x, y, ORDER)[::-1]
+        if len({round(x, 6) for x, _ in mine}) > ORDER:
+            curves[band] = _cubic(mine)
     if len(curves) < 2:
-        raise FitError("the oscillator fit needs at least two bands")
-    if not all(0 <= band < BANDS for band in curves):
-        raise FitError(f"band codes run from 0 to {BANDS - 1}")
+        raise FitError(f"the oscillator fit needs at least two bands with {ORDER + 1} control voltages")
     bands = numpy.array(sorted(curves), dtype=float)
     a, b = [0.0] * (ORDER + 1), [0.0] * (ORDER + 1)
     for i in range(ORDER + 1):
         b[i], a[i] = numpy.polyfit(bands, numpy.array([curves[band][i] for band in sorted(curves)]), 1)
+    line = {"a": [float(value) / SCALE for value in a], "b": [float(value) / SCALE for value in b], "vmid": vmid}
 
+    ratios = [(band, float(curve[0]) / SCALE / inverse_square(line, band, vmid)) for band, curve in curves.items()]
+    ratios += [(band, f ** -2 / inverse_square(line, band, v)) for band, v, f in points if band not in curves]
     factors = [1.0] * BANDS
-    if len(curves) >= 3:
-        bow = numpy.polyfit(bands, numpy.array([curves[band][0] for band in sorted(curves)]), 2)
-        factors = [float(numpy.polyval(bow, band) / (a[0] + b[0] * band)) for band in range(BANDS)]
-    return {"a": [float(value) / SCALE for value in a], "b": [float(value) / SCALE for value in b],
-            "c": factors, "vmid": vmid}
+    if len({band for band, _ in ratios}) >= 3:
+        x, y = numpy.array(ratios).T
+        bow = numpy.polyfit(x, y, 2)
+        factors = [float(numpy.polyval(bow, band)) for band in range(BANDS)]
+    return dict(line, c=factors)
 
 
-def _cubic(pairs, vmid):
-    x = numpy.array([v - vmid for v, _ in pairs])
-    y = numpy.array([SCALE / f ** 2 for _, f in pairs])
-    return numpy.polyfit(x, y, ORDER)
+def _cubic(pairs):
+    """Coefficients, lowest first, of a cubic through the (x, y) pair nearest x = 0 and the rest by least squares.
 
-
-def _off(coefficients, vctrl, value, vmid):
-    return value / (numpy.polyval(coefficients, vctrl - vmid) / SCALE) ** -0.5 - 1
-
-
-def outlier(points, vmid, limit):
-    """(band, vctrl, frequency, share off) of the point that a cubic through the rest of its band misses most,
-    if by over limit; else None.
-
-    One bad point also spoils the others' leave-one-out fits near the window's ends, so the
-    point named is the worst one whose removal leaves the rest of its band on a cubic. With
-    only ORDER + 2 points every such cubic passes through the rest exactly, so the band is
-    found but the point named can be a neighbour of the bad one.
+    The band search holds vc1 at vmid, so a band's frequency there must be its run's. A cubic
+    through 0.35, 0.50, 0.65 and 0.80 V alone missed the runs at vmid by 46 to 95 ppm (tt at -40 C).
     """
-    worst = None
-    for band in sorted({band for band, _, _ in points}):
-        mine = sorted((v, f) for b, v, f in points if b == band)
-        if len(mine) < ORDER + 2:
-            raise FitError(f"band {band} has too few points to check each against the others")
-        scored = []
-        for index, (vctrl, value) in enumerate(mine):
-            rest = mine[:index] + mine[index + 1:]
-            coefficients = _cubic(rest, vmid)
-            share = float(_off(coefficients, vctrl, value, vmid))
-            spread = max(abs(_off(coefficients, v, f, vmid)) for v, f in rest)
-            scored.append((abs(share), spread, band, vctrl, value, share))
-        scored.sort(reverse=True)
-        if scored[0][0] <= limit:
-            continue
-        clean = [item for item in scored if item[0] > limit and item[1] <= limit / 3]
-        pick = clean[0] if clean else scored[0]
-        if worst is None or pick[0] > worst[0]:
-            worst = pick
-    return None if worst is None else worst[2:]
+    x, y = numpy.array(sorted(pairs)).T
+    near = int(numpy.argmin(abs(x)))
+    rest = numpy.arange(len(x)) != near
+    powers = numpy.vstack([(x[rest] - x[near]) ** i for i in range(1, ORDER + 1)]).T
+    shifted = numpy.linalg.lstsq(powers, y[rest] - y[near], rcond=None)[0]
+    around = numpy.polynomial.Polynomial([y[near], *shifted])
+    coefficients = around(numpy.polynomial.Polynomial([-x[near], 1.0])).coef
+    return numpy.pad(coefficients, (0, ORDER + 1 - len(coefficients)))
+
+
+def held_out_errors(oscillator, runs):
+    """(band, vctrl, fitted, simulated, fitted / simulated - 1) of each run the fit did not use.
+
+    runs maps (band, vctrl) to the simulated frequency.
+    """
+    if not runs:
+        raise FitError("no held-out run to check the fit against")
+    rows = []
+    for (band, vctrl), simulated in sorted(runs.items()):
+        if not (math.isfinite(simulated) and simulated > 0):
+            raise FitError(f"held-out run of band {band} at {vctrl} V has no valid frequency")
+        fitted = frequency(oscillator, band, vctrl)
+        rows.append((band, vctrl, fitted, simulated, fitted / simulated - 1))
+    return rows
 
 
 def _factor(oscillator, band):

@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import sys
 
 from . import blocks, fit, loop, runs
@@ -16,7 +17,7 @@ NOMINAL_CODE = 16
 # the fit holds between the window's ends; beyond them it is extrapolated to show how far vctrl went
 SEARCH = (0.20, 0.95)
 VCTRL_AGREEMENT = 5e-3
-OUTLIER = 0.003  # a point off its band's curve by more than this is a fault of the run, not of the fit
+HELD_OUT_LIMIT = 0.003  # a held-out run this far off the fit is a fault of a run, not of the fit
 
 
 class StageError(Exception):
@@ -31,9 +32,8 @@ def measure_blocks(corner, folder):
             (blocks.edge_deck(corner), os.path.join(folder, "edges"), "edges"),
             (blocks.tail_deck(corner), os.path.join(folder, "tail"), "tail"),
             (blocks.filter_deck(corner), os.path.join(folder, "filter"), "filter")]
-    points = [(band, v) for band in blocks.FIT_BANDS for v in blocks.FIT_VOLTAGES]
     oscillator_folders = {}
-    for band, vctrl in points:
+    for band, vctrl in blocks.FIT_POINTS + blocks.HELD_OUT:
         job, where = blocks.oscillator_job(corner, folder, band, vctrl)
         jobs.append(job)
         oscillator_folders[(band, vctrl)] = where
@@ -51,7 +51,8 @@ def measure_blocks(corner, folder):
         "v2i": blocks.v2i_result(os.path.join(folder, "tail")),
         "tail": blocks.tail_result(os.path.join(folder, "tail")),
         "filter": blocks.filter_result(os.path.join(folder, "filter")),
-        "oscillator": {key: blocks.oscillator_frequency(where) for key, where in oscillator_folders.items()},
+        "oscillator": {key: blocks.oscillator_frequency(oscillator_folders[key]) for key in blocks.FIT_POINTS},
+        "held_out": {key: blocks.oscillator_frequency(oscillator_folders[key]) for key in blocks.HELD_OUT},
     }
     return measured
 
@@ -102,23 +103,27 @@ def fit_blocks(measured):
     info.update(tail_pole=tail["pole"], tail_phase=tail["phase_2m5"],
                 tail_taus=[value["tau"] for value in measured["tail"].values()])
 
-    # shape and band line from the bands run over the window
+    # shape and band line from the fit runs, checked against the runs held out
     tuning = measured["oscillator"]
     points = [(band, v, f) for (band, v), (f, _) in tuning.items()]
-    bad = fit.outlier(points, vmid, OUTLIER)
-    if bad:
-        band, vctrl, value, share = bad
-        raise StageError(f"oscillator band {band} at {vctrl:.3f} V runs at {value / 1e9:.4f} GHz, "
-                         f"{share * 100:+.2f}% off the curve through the band's other points")
+    held = measured.get("held_out")
+    if not held:
+        raise StageError("no held-out oscillator run")
+    shared = sorted(set(held) & set(tuning))
+    if shared:
+        raise StageError(f"oscillator runs {shared} are both fitted and held out")
     oscillator = fit.fit_oscillator(points, vmid)
-    shape_errors = []
-    for band in blocks.FIT_BANDS:
-        middle = fit.frequency(oscillator, band, blocks.VMID) / tuning[(band, blocks.VMID)][0]
-        shape_errors += [fit.frequency(oscillator, band, v) / f / middle - 1 for b, v, f in points if b == band]
+    held_out = fit.held_out_errors(oscillator, {key: f for key, (f, _) in held.items()})
+    worst = max(held_out, key=lambda row: abs(row[4]))
+    if abs(worst[4]) > HELD_OUT_LIMIT:
+        band, vctrl, fitted, simulated, error = worst
+        raise StageError(f"held-out oscillator run of band {band} at {vctrl:.3f} V: {simulated / 1e9:.4f} GHz, "
+                         f"and the fit gives {fitted / 1e9:.4f} GHz ({error * 100:+.2f}%)")
+    steps = [step for _, step in list(tuning.values()) + list(held.values())]
     info.update(fit_error=max(abs(fit.frequency(oscillator, b, v) / f - 1) for b, v, f in points),
-                shape_error=max(abs(error) for error in shape_errors),
+                held_out=held_out, held_out_error=abs(worst[4]),
                 band_bow=max(abs(factor ** -0.5 - 1) for factor in oscillator["c"]),
-                settling=max(drift for _, drift in tuning.values()))
+                settling=max(abs(step) for step in steps))
 
     edges, divider = measured["edges"], measured["divider"]
     info.update(t_pfd=0.5 * (edges["t_pfd_up"] + edges["t_pfd_dn"]), v2i=measured["v2i"], q_spread=divider["q_spread"])
@@ -169,16 +174,24 @@ def half_step_references(args):
 
 # STAGE
 
+def cpu_seconds():
+    """CPU time of this process and of its children that have ended."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run(corner=None, folder=None, emit=print):
     """Block fits, cold starts of the logic bench around the fitted models, and the loop equations."""
     corner = corner or spice.corner()
     folder = folder or corner["folder"]
+    marks = [cpu_seconds()]
     measured = measure_blocks(corner, os.path.join(folder, "blocks"))
     args, info = fit_blocks(measured)
     path = os.path.join(folder, "fit.args")
     with open(path, "w") as handle:
         handle.write(args_text(args, corner, folder))
     report_fit(args, info, emit)
+    marks.append(cpu_seconds())
 
     references, half_band = reference_set(args)
     emit(f"half_step_band = {half_band}")
@@ -186,13 +199,20 @@ def run(corner=None, folder=None, emit=print):
     emit(f"reference_below_mhz = {references['below'] / 1e6:.4f}")
 
     binary = runs.build(os.path.join(folder, "logic"))
+    marks.append(cpu_seconds())
     starts = runs.cold_starts(binary, args, references, os.path.join(folder, "cold"))
+    marks.append(cpu_seconds())
     results = {}
     for label, reference in references.items():
         start = starts[label]
         check_start(args, start, reference)
         results[label] = dict(start, **dynamics(args, info, start["band"], start["code"], start["vctrl"], reference))
     report_references(results, emit)
+    marks.append(cpu_seconds())
+
+    emit("# CPU time of the stage")
+    for name, begin, end in zip(("blocks", "logic_build", "cold_starts", "loop_equations"), marks, marks[1:]):
+        emit(f"cpu_{name}_s = {end - begin:.1f}")
     return {"args": args, "info": info, "results": results, "fit_path": path, "binary": binary}
 
 
@@ -257,9 +277,14 @@ def report_fit(args, info, emit):
         nearest = min(v2i, key=lambda x: abs(x - v))
         emit(f"itail_ref_{name}_ua = {v2i[nearest] * 1e6:.3f}")
     emit(f"osc_fit_error_pct = {info['fit_error'] * 100:.4f}")
-    emit(f"osc_shape_error_pct = {info['shape_error'] * 100:.4f}")
     emit(f"osc_band_bow_pct = {info['band_bow'] * 100:.4f}")
     emit(f"osc_settling_pct = {info['settling'] * 100:.4f}")
+    for band, vctrl, fitted, simulated, error in info["held_out"]:
+        name = f"held_out_b{band:02d}_{vctrl:.3f}".replace(".", "v")
+        emit(f"{name}_simulated_ghz = {simulated / 1e9:.5f}")
+        emit(f"{name}_fitted_ghz = {fitted / 1e9:.5f}")
+        emit(f"{name}_error_pct = {error * 100:.4f}")
+    emit(f"fit_holdout_error_pct = {info['held_out_error'] * 100:.4f}")
 
 
 def report_references(results, emit):

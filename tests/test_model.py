@@ -143,7 +143,7 @@ class OscillatorFit(unittest.TestCase):
     def test_band_factors_follow_a_bowed_bank(self):
         # the middle bands sit 0.05% in 1/f^2 above the line through the ends
         bowed = dict(OSCILLATOR, c=[1 + 0.0005 * band * (15 - band) / 56.25 for band in range(16)])
-        points = [(band, v, fit.frequency(bowed, band, v)) for band in (0, 8, 15) for v in (0.35, 0.45, 0.575, 0.70, 0.80)]
+        points = [(band, v, fit.frequency(bowed, band, v)) for band, v in blocks.FIT_POINTS]
         result = fit.fit_oscillator(points, 0.575)
         for band in range(16):
             for v in (0.40, 0.575, 0.75):
@@ -152,24 +152,32 @@ class OscillatorFit(unittest.TestCase):
         line = dict(result, c=None)
         self.assertGreater(abs(fit.frequency(line, 5, 0.575) / fit.frequency(bowed, 5, 0.575) - 1), 1e-4)
 
-    def test_a_point_off_its_curve_is_named(self):
-        voltages = (0.35, 0.45, 0.50, 0.55, 0.575, 0.60, 0.65, 0.70, 0.80)
-        clean = self.points(voltages=voltages)
-        self.assertIsNone(fit.outlier(clean, 0.575, 0.003))
-        for bad_voltage in (0.575, 0.80):
-            spoiled = [(b, v, f * 1.02 if (b, v) == (15, bad_voltage) else f) for b, v, f in clean]
-            band, vctrl, _, share = fit.outlier(spoiled, 0.575, 0.003)
-            self.assertEqual((band, vctrl), (15, bad_voltage))
-            self.assertGreater(share, 0.01)
+    def test_a_band_passes_through_its_run_at_vmid(self):
+        # band 8 at vmid 100 ppm above the cubic through its other four runs
+        points = [(band, v, fit.frequency(OSCILLATOR, band, v) * (1.0001 if (band, v) == (8, blocks.VMID) else 1))
+                  for band, v in blocks.FIT_POINTS]
+        result = fit.fit_oscillator(points, blocks.VMID)
+        self.assertAlmostEqual(fit.frequency(result, 8, blocks.VMID) / fit.frequency(OSCILLATOR, 8, blocks.VMID),
+                               1.0001, delta=1e-9)
 
-    def test_five_points_still_find_the_band(self):
-        clean = self.points(voltages=(0.35, 0.45, 0.575, 0.70, 0.80))
-        self.assertIsNone(fit.outlier(clean, 0.575, 0.003))
-        for bad_voltage in (0.35, 0.575, 0.80):
-            spoiled = [(b, v, f * 0.98 if (b, v) == (8, bad_voltage) else f) for b, v, f in clean]
-            self.assertEqual(fit.outlier(spoiled, 0.575, 0.003)[0], 8)
-        with self.assertRaises(fit.FitError):
-            fit.outlier(self.points(voltages=(0.35, 0.575, 0.70, 0.80)), 0.575, 0.003)
+    def test_held_out_error_known_answer(self):
+        # a run 0.2% below the curve: the fit reads high by 1 / 0.998 - 1
+        truth = {key: fit.frequency(OSCILLATOR, *key) for key in blocks.HELD_OUT}
+        runs = dict(truth)
+        runs[blocks.HELD_OUT[0]] *= 0.998
+        rows = fit.held_out_errors(OSCILLATOR, runs)
+        self.assertEqual([(band, v) for band, v, _, _, _ in rows], sorted(blocks.HELD_OUT))
+        errors = {(band, v): error for band, v, _, _, error in rows}
+        self.assertAlmostEqual(errors[blocks.HELD_OUT[0]], 1 / 0.998 - 1, delta=1e-12)
+        self.assertAlmostEqual(errors[blocks.HELD_OUT[1]], 0, delta=1e-12)
+        for band, v, fitted, simulated, _ in rows:
+            self.assertAlmostEqual(fitted, truth[(band, v)], delta=1e-3)
+            self.assertAlmostEqual(simulated, runs[(band, v)], delta=1e-3)
+
+    def test_held_out_missing_or_garbled_fails(self):
+        for runs in ({}, {(5, 0.425): float("nan")}, {(5, 0.425): -9.8e9}):
+            with self.assertRaises(fit.FitError):
+                fit.held_out_errors(OSCILLATOR, runs)
 
     def test_gain_is_the_slope(self):
         for band, v in ((0, 0.4), (7, 0.575), (15, 0.78)):
@@ -232,13 +240,15 @@ def measured_blocks():
     step = (offset + unit * blocks.TEST_CODE) * r1
     force = {"hold_out": 0.575, "hold_vc1": 0.575, "hold_plus_vc1": 0.576, "hold_minus_vc1": 0.574,
              "source_out": 0.575 + step, "source_vc1": 0.575, "sink_out": 0.575 - step, "sink_vc1": 0.575}
-    tuning = {(band, v): (fit.frequency(OSCILLATOR, band, v), 1e-5) for band in blocks.FIT_BANDS for v in blocks.FIT_VOLTAGES}
+    tuning = {(band, v): (fit.frequency(OSCILLATOR, band, v), 1e-5) for band, v in blocks.FIT_POINTS}
+    held_out = {(band, v): (fit.frequency(OSCILLATOR, band, v), -2e-5) for band, v in blocks.HELD_OUT}
     return {
         "pump": {"currents": currents, "voltages": list(blocks.PUMP_VOLTAGES), "force": force},
         "filter": [(f, r1, 16e-12, 0.64e-12) for f in blocks.FILTER_FREQUENCIES],
         "tail": {0.575: {"tau": tau, "pole": 1 / (2 * math.pi * tau),
                          "phase_2m5": -math.degrees(math.atan(2 * math.pi * 2.5e6 * tau))}},
         "oscillator": tuning,
+        "held_out": held_out,
         "edges": {"t_pfd_up": 300e-12, "t_pfd_dn": 320e-12, "t_pfd_reset": 160e-12, "t_refbuf": 90e-12, "t_ctrl": 430e-12},
         "divider": {"t_fdiv": 500e-12, "t_q": 470e-12, "q_spread": 60e-12},
         "v2i": [(0.30 + 0.01 * k, 300e-6 + 6e-6 * k) for k in range(56)],
@@ -261,6 +271,8 @@ class StageFit(unittest.TestCase):
         for name in fit.FACTORS:
             self.assertAlmostEqual(args[name], 1, delta=1e-9)
         self.assertLess(info["fit_error"], 1e-9)
+        self.assertLess(info["held_out_error"], 1e-9)
+        self.assertAlmostEqual(info["settling"], 2e-5, delta=1e-12)
         fit.parse_args(fit.format_args(args))
 
     def test_disagreeing_blocks_fail(self):
@@ -272,9 +284,28 @@ class StageFit(unittest.TestCase):
         measured["pump"]["force"]["hold_plus_vc1"] = 0.573
         with self.assertRaises(stage.StageError):
             stage.fit_blocks(measured)
+
+    def test_held_out_run_off_the_fit_fails(self):
+        # an end of a shape band moves the held-out runs least, so the check is shown on inner points
+        for key in [(0, 0.50), (8, 0.50), (15, 0.65)] + blocks.HELD_OUT:
+            measured = measured_blocks()
+            runs = measured["oscillator"] if key in measured["oscillator"] else measured["held_out"]
+            frequency, step = runs[key]
+            runs[key] = (frequency * 1.02, step)
+            with self.assertRaises(stage.StageError, msg=key):
+                stage.fit_blocks(measured)
+
+    def test_missing_or_shared_held_out_run_fails(self):
+        for runs in ({}, None):
+            measured = measured_blocks()
+            if runs is None:
+                del measured["held_out"]
+            else:
+                measured["held_out"] = runs
+            with self.assertRaises(stage.StageError):
+                stage.fit_blocks(measured)
         measured = measured_blocks()
-        frequency, drift = measured["oscillator"][(8, 0.70)]
-        measured["oscillator"][(8, 0.70)] = (frequency * 1.02, drift)
+        measured["held_out"][blocks.FIT_POINTS[0]] = measured["oscillator"][blocks.FIT_POINTS[0]]
         with self.assertRaises(stage.StageError):
             stage.fit_blocks(measured)
 
@@ -465,26 +496,55 @@ def square(time, rises, falls, high, edge=20e-12):
 
 
 class WaveReadings(unittest.TestCase):
+    def settling_tank(self, time, settled, share, tau):
+        """Tank whose frequency is settled (1 + share exp(-t / tau))."""
+        return [0.2 * math.sin(2 * math.pi * settled * (t + share * tau * (1 - math.exp(-t / tau)))) for t in time]
+
+    def test_settled_frequency_known_answer(self):
+        # 0.3% high at the start, settling with 2.5 ns, so 332 ppm is left at 5.5 ns
+        settled, tau = 9.8e9, 2.5e-9
+        for share in (3e-3, -3e-3):
+            edges = []
+            for k in range(int(blocks.OSC_STOP * settled) + 2):
+                edge = k / settled
+                for _ in range(3):
+                    edge = k / settled - share * tau * (1 - math.exp(-edge / tau))
+                edges.append(edge)
+            frequency, step, rms = blocks.settled_frequency(edges)
+            self.assertAlmostEqual(frequency / settled - 1, 0, delta=5e-6)
+            self.assertAlmostEqual(step, share * math.exp(-blocks.OSC_STOP / tau), delta=2e-5)
+            self.assertLess(rms, 5e-6)
+        with self.assertRaises(blocks.BlockError):
+            blocks.settled_frequency([k / settled for k in range(30)])
+
     def test_oscillator_frequency(self):
         time = [k * 2e-12 for k in range(int(blocks.OSC_STOP / 2e-12) + 1)]
         with tempfile.TemporaryDirectory() as folder:
             wave = os.path.join(folder, "wave.txt")
-            tank = [0.2 * math.sin(2 * math.pi * 9.8e9 * t) for t in time]
+            tank = self.settling_tank(time, 9.8e9, 3e-3, 2.5e-9)
             write_waves(wave, ["tank_p", "tank_n"], time, [[2.5 + v for v in tank], [2.5 - v for v in tank]])
-            frequency, drift = blocks.oscillator_frequency(folder)
+            frequency, step = blocks.oscillator_frequency(folder)
             self.assertAlmostEqual(frequency / 9.8e9, 1, delta=1e-5)
-            self.assertLess(drift, 1e-5)
+            self.assertAlmostEqual(step, 3e-3 * math.exp(-blocks.OSC_STOP / 2.5e-9), delta=3e-5)
             write_waves(wave, ["tank_p", "tank_n"], time, [[2.5 + 0.01 * v for v in tank], [2.5] * len(time)])
             with self.assertRaises(blocks.BlockError):
                 blocks.oscillator_frequency(folder)
-            # 9.8 GHz rising by 2% over the run: still settling
-            chirp = [0.2 * math.sin(2 * math.pi * 9.8e9 * (t + 0.01 * t * t / blocks.OSC_STOP)) for t in time]
-            write_waves(wave, ["tank_p", "tank_n"], time, [[2.5 + v for v in chirp], [2.5 - v for v in chirp]])
+            # still 1% from settled at the end of the run
+            slow = self.settling_tank(time, 9.8e9, 0.1, 2.5e-9)
+            write_waves(wave, ["tank_p", "tank_n"], time, [[2.5 + v for v in slow], [2.5 - v for v in slow]])
+            with self.assertRaises(blocks.BlockError):
+                blocks.oscillator_frequency(folder)
+            # a frequency that jumps by 0.5% at 4 ns is no settling exponential
+            jump = [0.2 * math.sin(2 * math.pi * 9.8e9 * (t + 0.005 * max(0.0, t - 4e-9))) for t in time]
+            write_waves(wave, ["tank_p", "tank_n"], time, [[2.5 + v for v in jump], [2.5 - v for v in jump]])
             with self.assertRaises(blocks.BlockError):
                 blocks.oscillator_frequency(folder)
             short = time[: len(time) // 2]
             write_waves(wave, ["tank_p", "tank_n"], short, [[2.5 + v for v in tank[: len(short)]], [2.5] * len(short)])
             with self.assertRaises(blocks.BlockError):
+                blocks.oscillator_frequency(folder)
+            os.remove(wave)
+            with self.assertRaises(spice.SimulationError):
                 blocks.oscillator_frequency(folder)
 
     def edge_waves(self, folder, swap=False):

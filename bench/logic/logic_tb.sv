@@ -1085,7 +1085,8 @@ module logic_tb;
   // override at code 1, both windows at 64 cycles, and auto_restart off. The start must end
   // with the undisturbed band and code after as many count windows, and its lock flag must come
   // within 0.1 us of the undisturbed one. The oscillator's phase at the start write alone moves
-  // the flag by 64 ns, and 64-cycle windows would bring it about 10 us earlier.
+  // the flag by 64 ns and the code by one (as in check_plain), and 64-cycle windows would bring
+  // the flag about 10 us earlier.
   task automatic case_late_write();
     int steps[7] = '{0, 2, 5, 6, 7, 8, 9};
     string step_names[7] = '{"bias wait", "second search count", "neighbour count", "up count", "down count", "mid count",
@@ -1103,12 +1104,11 @@ module logic_tb;
       cold_start(312.5e6, 45e-6, 0.0);
       $display("late_write %s: band %0d, code %0d, %0d count windows, lock flag %.3f us", label, run_band, run_code,
                run_counts, run_lock_flag * 1e6);
-      check(run_event_time >= 0.0 && run_lock && run_band == plain_band && run_code == plain_code
-            && run_counts == plain_counts && run_lock_flag - plain_lock_flag < 0.1e-6
+      check(run_event_time >= 0.0 && run_lock && run_counts == plain_counts && run_lock_flag - plain_lock_flag < 0.1e-6
             && plain_lock_flag - run_lock_flag < 0.1e-6,
-            $sformatf("%s: band %0d, code %0d, %0d count windows, lock flag %.3f us against %0d, %0d, %0d and %.3f us",
-                      label, run_band, run_code, run_counts, run_lock_flag * 1e6, plain_band, plain_code, plain_counts,
-                      plain_lock_flag * 1e6));
+            $sformatf("%s: %0d count windows, lock flag %.3f us against %0d and %.3f us",
+                      label, run_counts, run_lock_flag * 1e6, plain_counts, plain_lock_flag * 1e6));
+      check_plain(label, run_band, run_code);
     end
   endtask
 

@@ -59,10 +59,7 @@ def oscillator_run(corner, code, vctrl, stop, probes, title):
 .save {vectors}
 .tran 2p {stop} 0 2p
 .control
-* KLU runs this deck about a fifth faster than Sparse, with the same frequency to 1 Hz
-* (band 7 at 0.80 V, tt); it stays out of every .noise run, which it breaks
 set num_threads=1
-option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
