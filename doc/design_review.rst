@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and who worked concrete cases through it by hand. A second review of the plan added cases S1 to S4. The first loop's runs were then read at every corner (L1 to L7), and the plan as changed by the fixes was given, with the specification alone, to a reviewer who had not seen the project, who worked cases C1 to C10 through it by hand. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test comes with a part that is not built yet, the row says so and the part is on signoff/pending.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and who worked concrete cases through it by hand. A second review of the plan added cases S1 to S4. The first loop's runs were then read at every corner (L1 to L7), and the plan as changed by the fixes was given, with the specification alone, to a reviewer who had not seen the project, who worked cases C1 to C10 through it by hand. A reading of the project after the logic, the model and the drawn divider added M1 to M8, and a review of the plan as changed for them added N1 to N5. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test comes with a part that is not built yet, the row says so and the part is on signoff/pending.
 
 First review
 ------------
@@ -212,3 +212,63 @@ Review of the changed plan
      - The datasheet quotes the benches' own figures, each with its run, and not the plan's estimates.
      - vco bench (overlap, swing), loop bench (power).
 
+
+Review of the logic, the model, the corners and the drawn divider
+-----------------------------------------------------------------
+
+The project was read again after the logic, the fitted model and the drawn HBT divider had landed: its configurations, pending list, netlists and datasheet, a clean-clone CI run, the bias bench at two crossings, the model's loop figures recomputed by an independent closed-loop calculation, and logic cases run around the real-number models that the logic bench did not hold. The plan as changed for these cases was then given, with the specification alone, to one reviewer who worked cases through the changed parts by hand (N1 to N5). M4, M5, M7 and N5 concern the bias and the output path, which are reworked separately, and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - The reference held low for 5 us after lock leaves lock high and both outputs on for the whole 5 us while the oscillator runs 3.7% low, because the logic runs on the reference divided by 4 and sees nothing until it returns.
+     - serious
+     - A reference watchdog in the fdiv domain. Eight fdiv edges with no clk_ctrl edge clear lock and gate both outputs from the fdiv domain, and set lock_lost, 35.9 ns after the last clk_ctrl edge. The flag reaches the clk_ctrl domain through a synchroniser and is released only after the sequencer has taken it.
+     - Logic bench, case ref_stop: the reference held for 1 us and 5 us after lock, outputs off within the threshold, lock_lost set, relock within 20 us of its return, and the same with auto_restart off. The transistor runs were not extended to a stopped reference, since no transistor run reaches lock within CI's time. The output and enable benches show that the gates stop both outputs when their enables fall.
+   * - M2
+     - A pump override written during the band search skips the gain calibration and locks at code 1 (0.55 MHz of bandwidth). A band override written during the bias wait ends in cal_fail, and one written during the second search count turns the retry's band step into cal_fail.
+     - moderate
+     - Band and pump overrides are latched with the windows at each start and held through its retries and restarts. The register table says so.
+     - Logic bench, case late_write: each writable register written during each of seven steps of a start (28 starts), every one ending at the undisturbed band and code.
+   * - M3
+     - With vdd_osc late, zero counts walk the search to band 0 and end in cal_fail at 13.9 us, which reads the same as a target out of range. A 3 us delay locks at 0.412 V.
+     - moderate
+     - A count window in which a clk_ctrl cycle adds fewer than 8 counts is never a reading, and the first search step must move the count the expected way. Either fault returns to the bias wait, eight attempts in all, and then sets osc_fail, a status bit of its own.
+     - Logic bench, case osc_late: the oscillator 1, 4, 8 and 15 us late locks at the undisturbed band and code, and 30 us late gives osc_fail at 16.7 us.
+   * - M6
+     - CI took 400.8 CPU-minutes and 97 minutes of wall time on 8 cores, against 120 minutes a run on a machine that may have 2 cores.
+     - blocking
+     - .ci/run prints the CPU time of every bench at every corner and of each fault. The check run starts from a settled tank on transistors alone (N3), the model stage uses fewer and shorter runs, the oscillator decks run under KLU, and the charge bench reads fewer cycles.
+     - .ci/run's CPU table, recorded in the datasheet's sign-off section.
+   * - M8
+     - The oscillator stopping after lock is seen within 45 ns, but the automatic restart calibrates on counts with no edge, ends in cal_fail and never relocks when the oscillator returns.
+     - serious
+     - A restart waits for the oscillator as a first start does, and a count with no edge is never a reading.
+     - Logic bench, case osc_stop: outputs off 44.8 ns after the oscillator stops, and a relock at the undisturbed band and code 14.9 us after it returns.
+   * - N1
+     - A CML divide-by-2 with no input can run free near its own rate, giving a count inside the range that band 8 spans, so a check of the count's value passes a dead oscillator.
+     - serious
+     - The second search count must move from the first by 1/64 to 1/16 of the count in the direction the band step gives (band 8 to 4 or 12 moves it 2.9 to 4.4% over the fits). With the band override, the up count must lie 1/256 of the count above the down count.
+     - Logic bench, case free_divider: a count that never changes with the band, with and without the band override, gives osc_fail and never lock or cal_fail.
+   * - N2
+     - A separate 256-cycle check of the oscillator adds 0.85 us, which puts a 300 MHz cold start with a band step in the calibration at 19.9 us.
+     - serious
+     - The checks use the search's own counts and add no window.
+     - Cold starts of the model bench (lock_time at every corner), and the logic bench's retry case, a 300 MHz cold start whose calibration needs its band step, which settles within 20 ps 17.34 us after the start with the tt fit.
+   * - N3
+     - A preset start through the register path needs 4 to 6 clk_ctrl cycles before the PFD is enabled, so the ten-cycle check run stays at 83 to 109 ns and 21 to 34 CPU-minutes a corner.
+     - serious
+     - The check run is on transistors alone and drives band, code, force and enable from sources through kit buffers, from a settled start. The settling run keeps the logic in d_cosim.
+     - Loop bench, check run at every corner (check_count, check_correction, power, model_agreement), with its CPU time printed.
+   * - N4
+     - A 60 ns reference gap inside the gain calibration's up count reads the gain 2.5 times high, and the loop locks at code 3 with about 1 MHz of bandwidth and no cal_fail.
+     - serious
+     - A reference stall during a start restarts the start without setting lock_lost, and a clk_ctrl cycle that adds more than 24 counts (a gap over about 6 ns) restarts it too. lock_lost is set only after lock.
+     - Logic bench, case ref_gap: a 60 ns gap in each of the eight count windows and a 10 ns gap in the up count, each start ending at the undisturbed band and code with no lock_lost.
