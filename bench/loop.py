@@ -67,8 +67,10 @@ TUNE_SETTLED = 10e-9
 
 # register writes: (clk_ctrl edge, address, data); edge 1 is the first, and the reset
 # synchroniser releases the registers after edge 2. The band written on edge 3 reaches
-# the bank on edge 4 and settles within about 7 ns, so the preset start can come on edge 5.
-WHOLE_PRESET_EDGE = 5
+# the bank on edge 4 and settles within about 7 ns. The windows follow on edge 5, because
+# with the reset windows of 256 cycles the lock flag needs 3.3 us of steady phase, so the
+# preset start comes on edge 6.
+WHOLE_PRESET_EDGE = 6
 WINDOWS = 0x96  # lock windows of 64 cycles, calibration window of 512
 CONTROL = 0x1C  # auto_restart, out5g_en, out2g5_en as after reset
 PRESET_START = 0x02
@@ -357,7 +359,7 @@ WHOLE_VECTORS = ["v(xmacro.xcore.ref_int)", "v(xmacro.fdiv)", "v(xmacro.xcore.vc
 
 
 def whole_deck(corner, band, code, vctrl, vc1, title, kick):
-    writes = preset_writes(band, code, preset_edge=WHOLE_PRESET_EDGE)
+    writes = preset_writes(band, code, WINDOWS, preset_edge=WHOLE_PRESET_EDGE)
     return decks.head(title, corner) + f"""
 .include "{corner['root']}/spice/pll_core.spice"
 .include "{corner['root']}/spice/metlc.spice"

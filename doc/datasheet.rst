@@ -179,7 +179,7 @@ The logic synthesises to 3938 cells of the kit's standard cells (61,024 um2, 543
 Loop model
 ----------
 
-The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 15 and five control voltages, pump current at seven codes, filter, V2I into the tail, PFD, reference buffer and divider delays), fits the real-number models in model/, cold-starts the logic on them at five references and puts each locked point through the loop equations. Bandwidth and margin come from the full closed-loop transfer with C2, the tail pole and the loop delay (half a reference period, the PFD and the divider). Lock time runs from the start write until the phase error enters and stays within 20 ps, band search included. Figures are from the model fitted to the blocks (schematics, with the extracted HBT divider), from the model bench of the sign-off run below.
+The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 15 and 0.35, 0.50, 0.65 and 0.80 V with band 8 at vmid, pump current at seven codes, filter, V2I into the tail, PFD, reference buffer and divider delays), fits the real-number models in model/, cold-starts the logic on them at five references and puts each locked point through the loop equations. Each oscillator run lasts 5.5 ns and is read as an exponential through 0.5 ns window means from 2 ns, because the tank's frequency still relaxes (mostly vbias_var recovering, about 2.5 ns) where a plain window would read it. Against scratch runs of 30 ns at tt, ss and ff, made outside CI, this reads within 89 ppm of the settled frequency, where the earlier plain window of 6 to 8.5 ns read up to 288 ppm high. Each band's cubic passes through its run nearest vmid, where the band search holds vc1. Two more runs, band 5 at 0.425 V and band 10 at 0.725 V, are held out of the fit, and the bench prints the fit's error against them as fit_holdout_error_pct and fails above 0.3%. A single run is also rejected when it lies more than 0.01% rms off its exponential or is still more than 0.1% from settled at its end. A run wrong by 2% at a window end of band 0 or 15 would move the held-out error by only about 0.2%, so the held-out check is a weaker guard against a bad fit point than the outlier test of five points a band that it replaced. Bandwidth and margin come from the full closed-loop transfer with C2, the tail pole and the loop delay (half a reference period, the PFD and the divider). Lock time runs from the start write until the phase error enters and stays within 20 ps, band search included. Figures are from the model fitted to the blocks (schematics, with the extracted HBT divider), from the model bench of the sign-off run below.
 
 .. list-table::
    :header-rows: 1
@@ -192,50 +192,50 @@ The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 
      - ff: band, code, vctrl
      - ff: bandwidth, margin, lock
    * - 300 MHz
-     - 9, 15, 0.498 V
-     - 3.82 MHz, 60.0 deg, 13.23 us
-     - 9, 20, 0.617 V
-     - 3.76 MHz, 59.5 deg, 13.67 us
-     - 11, 16, 0.634 V
-     - 3.61 MHz, 58.9 deg, 13.18 us
+     - 9, 15, 0.497 V
+     - 3.78 MHz, 60.0 deg, 13.24 us
+     - 9, 20, 0.618 V
+     - 3.68 MHz, 59.6 deg, 13.68 us
+     - 11, 16, 0.639 V
+     - 3.54 MHz, 58.7 deg, 13.25 us
    * - 312.5 MHz
      - 5, 15, 0.573 V
-     - 3.89 MHz, 60.1 deg, 12.91 us
-     - 5, 18, 0.605 V
-     - 3.95 MHz, 59.4 deg, 13.01 us
-     - 6, 16, 0.666 V
-     - 3.74 MHz, 59.1 deg, 12.77 us
+     - 3.84 MHz, 60.1 deg, 12.90 us
+     - 5, 18, 0.606 V
+     - 3.86 MHz, 59.5 deg, 13.05 us
+     - 6, 17, 0.672 V
+     - 3.93 MHz, 59.4 deg, 12.77 us
    * - 315 MHz
      - 4, 14, 0.544 V
-     - 3.85 MHz, 60.1 deg, 12.82 us
-     - 4, 17, 0.540 V
-     - 4.08 MHz, 59.3 deg, 12.98 us
-     - 5, 16, 0.662 V
-     - 3.83 MHz, 59.3 deg, 12.67 us
+     - 3.82 MHz, 60.1 deg, 12.81 us
+     - 4, 17, 0.539 V
+     - 4.00 MHz, 59.4 deg, 12.69 us
+     - 5, 16, 0.667 V
+     - 3.79 MHz, 59.2 deg, 12.68 us
    * - half a band step above vmid
-     - 5, 17, 0.666 V
-     - 3.91 MHz, 60.1 deg, 12.88 us
-     - 4, 15, 0.435 V
-     - 3.86 MHz, 59.5 deg, 12.62 us
-     - 5, 13, 0.541 V
-     - 3.81 MHz, 59.3 deg, 12.78 us
+     - 5, 17, 0.667 V
+     - 3.84 MHz, 60.1 deg, 12.87 us
+     - 5, 20, 0.674 V
+     - 4.13 MHz, 59.2 deg, 13.07 us
+     - 5, 13, 0.540 V
+     - 3.76 MHz, 59.2 deg, 12.79 us
    * - half a band step below vmid
-     - 6, 17, 0.665 V
-     - 3.83 MHz, 60.1 deg, 12.99 us
-     - 5, 16, 0.434 V
-     - 3.95 MHz, 59.4 deg, 12.95 us
-     - 6, 13, 0.541 V
-     - 3.74 MHz, 59.1 deg, 12.87 us
+     - 6, 17, 0.667 V
+     - 3.75 MHz, 60.0 deg, 12.98 us
+     - 6, 20, 0.674 V
+     - 3.97 MHz, 59.4 deg, 13.10 us
+     - 7, 17, 0.675 V
+     - 3.84 MHz, 59.3 deg, 12.89 us
    * - worst (rows loop_bandwidth, phase_margin, lock_time)
      -
-     - 3.82 MHz, 60.0 deg, 13.23 us
+     - 3.75 MHz, 60.0 deg, 13.24 us
      -
-     - 3.76 MHz, 59.3 deg, 13.67 us
+     - 3.68 MHz, 59.2 deg, 13.68 us
      -
-     - 3.61 MHz, 58.9 deg, 13.18 us
+     - 3.54 MHz, 58.7 deg, 13.25 us
 
 
-The margin is 60 degrees rather than the 63 first planned, because the V2I and the tail pole lag by 4.3 degrees at 2.5 MHz at tt (6.1 at ss) and the PFD and divider add 0.8 degrees of delay. With the planted fault lpf_c2_unsized (C2 left at 4 pF), the margin at tt falls to 36.5 degrees and the bandwidth to 3.21 MHz, while the calibration picks the same codes, since it measures Icp R1 at DC.
+The margin is 60 degrees rather than the 63 first planned, because the V2I and the tail pole lag by 4.3 degrees at 2.5 MHz at tt (6.1 at ss) and the PFD and divider add 0.8 degrees of delay. With the planted fault lpf_c2_unsized (C2 left at 4 pF), the margin at tt falls to 36.6 degrees (the model bench on a patched copy, run outside CI), while the calibration picks the same codes, since it measures Icp R1 at DC.
 
 When the gain counts miss the target, the band steps once and the counts repeat. The logic bench's retry case, a 300 MHz cold start whose calibration needs that band step, reaches and stays within 20 ps 17.34 us after the start write with the tt fit (17.30 us with ss, 17.22 us with ff), against the 20 us of the lock_time row.
 
@@ -248,16 +248,16 @@ Band and pump code are held once calibrated. The drift bench calibrates the mode
      - value
      - row
    * - least bandwidth
-     - 3.15 MHz (calibrated at -40 C, checked at 125 C)
+     - 3.23 MHz (calibrated at -40 C, checked at 125 C)
      - drift_bandwidth_low, at least 3 MHz
    * - largest bandwidth
-     - 4.69 MHz (calibrated at 125 C, checked at -40 C)
+     - 4.57 MHz (calibrated at 125 C, checked at -40 C)
      - drift_bandwidth_high, at most 5 MHz
    * - least margin
-     - 58.9 deg
+     - 59.0 deg
      - drift_phase_margin, at least 55 deg
    * - locked vctrl
-     - 0.454 to 0.693 V
+     - 0.451 to 0.698 V
      - drift_window_low and high, 0.35 to 0.80 V
 
 The logic bench's count_error case misses the plan's expectation of 8% around 3.8 MHz when a calibration count is forced by two counts: 4.17 MHz at tt, 3.45 and 4.42 MHz with the ss fit, 4.25 MHz with ff. It is on the pending list as a listed miss.
@@ -265,13 +265,15 @@ The logic bench's count_error case misses the plan's expectation of 8% around 3.
 Closed loop
 -----------
 
-The whole deck of schematic transistors, run for 0.8 us at a 2 ps maximum step, is projected to take far over 30 minutes a corner (20 ns slices of the loop_slice bench: 167 to 225 min at tt, 213 min at ss). The loop bench therefore uses the two-run form at every corner, with the logic in d_cosim in both runs.
+The whole deck of schematic transistors runs about 5 ns of circuit time a CPU-minute at tt on this machine (a 20 ns slice of the loop_slice bench projects 151 min for 0.8 us), and from a 400 ps start it needs about 1 us after the enable to settle, so it takes hours a corner. The loop bench therefore uses the two-run form at every corner.
 
-- The settling run keeps the reference buffer, PFD, pump, filter, V2I and bias as schematic transistors and replaces the oscillator and dividers with spice/osc_model.spice, whose frequency follows a parabola fitted to three runs of the schematic oscillator at the locked vctrl and 60 mV either side. The logic's preset start enables the PFD with fdiv about 390 ps ahead. The run goes on, 32 cycles at a time, until an exponential fitted to the error leaves under 2 ps of transient at the start of the last 32 cycles and the lock flag has risen.
-- The check run is the whole schematic deck through the metlc macro, started from the settled vctrl and vc1. The logic writes the band on clk_ctrl edge 3, and the preset start on edge 5 enables the PFD after the bank and the dividers have settled, with the reference moved so that fdiv leads by about 175 ps at the first compared pair. It runs for ten reference cycles, counts the oscillator cycles in every fdiv period and checks that the pump moves C1 against the error.
+- The settling run keeps the reference buffer, PFD, pump, filter, V2I and bias as schematic transistors, with the logic in d_cosim, and replaces the oscillator and dividers with spice/osc_model.spice, whose frequency follows a parabola fitted to three runs of the schematic oscillator at the locked vctrl and 60 mV either side. The logic's preset start enables the PFD with fdiv about 390 ps ahead. The run is first read where the model, started alike, has settled within 2 ps, and then every 32 cycles until an exponential fitted to the error leaves under 2 ps of transient at the start of the last 32 cycles and the lock flag has risen.
+- The check run is the pll_core level on transistors alone, with the extracted HBT divider. Nothing of the logic acts in it but the PFD's enable, so its control lines (band, pump code, force, the PFD enable and both output enables) come from sources with 50 ps edges through 100 ohm into kit buffers (sg13g2_buf_1), and the code lines then pass the same 10 ohm wires as in the macro. Band and code are set from the start, force is 00 and both outputs run, as in lock. vctrl and vc1 start at the settled run's values and the tank is kicked. The run stops at 19.7 ns, reads fdiv and ref_int, moves the reference in two halves while it is low, and times the enable between reference edges 7 and 8 so that fdiv leads by about 175 ps at the first compared pair. Before the enable the fdiv period, the tank frequency and the dividers' delay behind the tank (under 1 ps of change over the last fdiv period) must have settled. It then runs ten reference cycles, about 60 ns in all, counts the oscillator cycles in every fdiv period, checks that the pump moves C1 against the error and reads the power of both supplies.
 - The model starts a phase step from each run's own band, code, vctrl, vc1 and first compared pair, and model_agreement is the worse of the two runs.
 
-Figures are from the loop bench of the sign-off run below (`signoff run signoff/metlc.toml` in a clean clone). The check run has the extracted HBT divider and the rest schematic, and the settling run has no HBT divider. Power rose from 26.3 to 37.1 mW at tt with the reworked output gates and buffers; at ff it is 40.9 mW, where the power row does not apply.
+The tank settles within about 10 ns of the start, but the dividers' delay behind it keeps shrinking for longer (17 ps at tt and 23 ps at ss, with a time constant of 3 to 4 ns, mostly the CML-to-CMOS converter and the bias of the second CML divider's clock inputs), which puts the enable at about 25 ns. The check run through the macro, which it replaces, needed 51 to 54 ns before the enable for the register writes and the logic's reset synchroniser. That run also held both outputs off, since the logic gates them until lock, and read 37.08 mW at tt. With both outputs running, as the power row asks, the new deck reads 36.74 mW, and held off it reads 37.09 mW.
+
+Figures are from the loop bench of the sign-off run below (`signoff run signoff/metlc.toml` in a clean clone). The check run has the extracted HBT divider and the rest schematic, and the settling run has no HBT divider. At ff the power is 40.7 mW, where the power row does not apply.
 
 .. list-table::
    :header-rows: 1
@@ -281,21 +283,51 @@ Figures are from the loop bench of the sign-off run below (`signoff run signoff/
      - ss
      - ff
      - row
+   * - band and pump code (model stage, 312.5 MHz)
+     - 5, 15
+     - 5, 18
+     - 6, 17
+     -
    * - starting phase error (settling run)
-     - 387 ps
-     - 372 ps
+     - 386 ps
+     - 371 ps
      - 393 ps
      - loop_start, at least 300 ps
    * - largest phase error, last 32 cycles (settling run)
-     - 1.5 ps
+     - 1.4 ps
      - 4.9 ps
      - 0.4 ps
      - lock_typical, lock_corners, at most 20 ps
-   * - model against transistors
-     - 6.7% (check run)
-     - 9.2% (settling run)
-     - 5.0% (settling run)
-     - model_agreement, at most 20%
+   * - end of the settling run, readings
+     - 1069 ns, 2
+     - 1169 ns, 1
+     - 1009 ns, 3
+     -
+   * - settled vctrl, vc1
+     - 0.5732, 0.5730 V
+     - 0.6040, 0.6036 V
+     - 0.6681, 0.6681 V
+     -
+   * - model against transistors, settling and check run
+     - 4.05%, 4.27%
+     - 8.45%, 5.75%
+     - 7.45%, 6.99%
+     - model_agreement (the worse), at most 20%
+   * - check run: enable, end
+     - 25.2, 60.0 ns
+     - 25.8, 60.5 ns
+     - 25.1, 59.9 ns
+     -
+   * - check run: settled at the enable (fdiv period drift, tank span, divider delay step)
+     - 64 ppm, 6 ppm, -0.04 ps
+     - 85 ppm, 16 ppm, -0.14 ps
+     - 21 ppm, 37 ppm, 0.06 ps
+     -
+   * - check run: error at the first and last compared pair
+     - 175.2, 131.5 ps
+     - 175.0, 140.3 ps
+     - 175.0, 120.8 ps
+     -
    * - oscillator cycles in each of 10 fdiv periods (check run)
      - 32
      - 32
@@ -306,25 +338,20 @@ Figures are from the loop bench of the sign-off run below (`signoff run signoff/
      - yes
      - yes
      - check_correction
-   * - power, both supplies (check run)
-     - 37.1 mW
-     - 36.0 mW
-     - 40.9 mW
+   * - power, both supplies, both outputs running (check run)
+     - 36.7 mW
+     - 35.2 mW
+     - 40.7 mW
      - power (tt), at most 40 mW
-   * - logic's lock flag at the end (settling, check)
-     - 1, 0
-     - 1, 0
-     - 1, 0
-     -
    * - bench CPU time (model stage, tuning, settling, check)
-     - 55.9 min (9.9, 4.8, 17.5, 23.7)
-     - 57.5 min (10.2, 5.0, 19.1, 23.1)
-     - 64.8 min (11.5, 6.0, 17.8, 29.6)
+     - 16.8 min (2.7, 1.3, 7.0, 5.7)
+     - 16.1 min (2.9, 1.4, 6.6, 5.1)
+     - 19.1 min (3.2, 1.7, 7.5, 6.6)
      -
 
-The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The lock detector needs 264 reference cycles from the enable, so the ten-cycle check run ends with the flag low. In the tt check run of an earlier loop bench run (s3_tt, read with its waveforms saved, before the macro's code lines lost their 1 kohm series resistors) the dn pulses shrink from 337 to 294 ps while up stays at 169 ps, vctrl drops about 49 mV as the proportional step and vc1 3.7 mV, and the error falls from 175 to 134 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of that run's tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
+The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The settling run's logic asserts and holds its lock flag before the run ends at every corner. The waveforms of a tt check run of the new deck, a design run outside CI with the same figures as the sign-off run to 0.3 ps, were read with PFD outputs, vctrl, vc1, the tail gate, the tank and fdiv saved. vctrl and vc1 hold at 0.5729 V and up and dn stay low until the enable. The tank settles at 9.9998 GHz with 0.217 V a side from about 13 ns, and the tail gate at 0.4646 V. The reference's two half moves show as two periods of 3.5 ns with no pulse cut short. After the enable the up pulses hold at 169 ps while dn shrinks from 337 to 292 ps, vctrl falls from 0.5729 to 0.5346 V as the proportional step, and the error falls from 175.0 to 131.2 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of that run's tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
 
-The pump's net charge a reference cycle with ref_int and fdiv aligned at the PFD (charge bench, schematic reference buffer, PFD, pump, filter and V2I, code 8, worst of vctrl 0.35, 0.575 and 0.80 V) is 0.356 fC at tt, 0.099 fC at ss and 0.237 fC at ff (the sign-off run's charge bench; row pump_offset, at most 0.40 fC). At code 8 (32 uA) 0.356 fC is a static offset of 11 ps. The worst case at every corner is the top of the window.
+The pump's net charge a reference cycle with ref_int and fdiv aligned at the PFD (charge bench, schematic reference buffer, PFD, pump, filter and V2I, code 8, worst of vctrl 0.35, 0.575 and 0.80 V) is 0.353 fC at tt, 0.089 fC at ss and 0.238 fC at ff (the sign-off run's charge bench, 8 cycles read after 4; row pump_offset, at most 0.40 fC). At code 8 (32 uA) 0.353 fC is a static offset of 11 ps. The worst case at every corner is the top of the window.
 
 Oscillator
 ----------
@@ -586,7 +613,107 @@ Known shortfalls
 Sign-off run
 ------------
 
-`.ci/run` in a clean clone on an 8-core machine drew and extracted the divider, then ran `signoff run` on both configurations with one job a core. signoff/div2_hbt.toml ended SIGNOFF PASS (DRC, LVS, extraction, divider_duty at every corner, and the layout fault caught by lvs). signoff/metlc.toml ended SIGNOFF OPEN, with 27 of 34 spec items passed and every failing row on signoff/pending, and both of its planted faults caught (with lpf_c2_unsized the margin at tt falls to 36.5 degrees). The spec check took 79 min and the faults 12 min. The whole run took 97 min of wall time and 400.8 CPU-minutes, which is twice the aim of about 200. The same benches took 176.9 CPU-minutes in the previous run on another machine, where the unchanged settling run ran 1.8 times faster. The loop bench took 55.9, 57.5 and 64.9 CPU-minutes at tt, ss and ff, and the 20 mismatch samples of the output bench about 21. The CPU time is on the pending list as ci:cpu_time.
+`.ci/run` in a clean clone, with an empty HOME, on an 8-core machine of the kind CI runs on, rebuilt every netlist, drew and extracted the divider, ran `make test` and then `signoff run` on both configurations with one job a core. signoff/div2_hbt.toml ended SIGNOFF PASS (DRC, LVS, extraction, divider_duty at every corner, and the layout fault caught by lvs). signoff/metlc.toml ended SIGNOFF OPEN, with 27 of 34 spec items passed and every failing row on signoff/pending, and both of its planted faults caught. The spec check took 24.5 min and the faults 3.2 min. The whole run took 30 min of wall time and 126.1 CPU-minutes.
+
+.ci/run samples the CPU time of every process that works for a signoff run from /proc (.ci/cpu_time.py) and prints it by bench, corner and fault. A process that lives under half a second can be missed, and the difference from the shell's own total is printed as the rest. The table below is that print of the run above, with each bench's allocation. The allocations keep the whole run within 150 CPU-minutes on 8 cores, which lets a machine with 2 cores finish within CI's 120 minutes, and they leave 12 CPU-minutes for the parts not built yet (the logic's flow, the noise budget and the spur bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench or check
+     - tt
+     - ss
+     - ff
+     - all, CPU-minutes
+     - allocation
+   * - loop
+     - 16.7
+     - 16.0
+     - 19.0
+     - 51.6
+     - 56
+   * - vco
+     - 5.7
+     - 5.9
+     - 7.0
+     - 18.6
+     - 20
+   * - output (tt with 20 mismatch samples)
+     - 9.1
+     - 0.5
+     - 0.5
+     - 10.0
+     - 11
+   * - model
+     - 2.5
+     - 2.7
+     - 3.1
+     - 8.3
+     - 9
+   * - fault lpf_c2_unsized (model bench at every corner)
+     -
+     -
+     -
+     - 8.2
+     - 9
+   * - fault logic_copy_select (logic bench)
+     -
+     -
+     -
+     - 2.3
+     - 2.5
+   * - div2_hbt (signoff/div2_hbt.toml, with DRC, LVS and its layout fault)
+     - 2.1
+     - 2.3
+     - 2.3
+     - 6.9
+     - 7.5
+   * - charge
+     - 2.2
+     - 2.2
+     - 2.1
+     - 6.5
+     - 7
+   * - drift
+     - 5.4
+     -
+     -
+     - 5.4
+     - 6
+   * - enable
+     - 0.8
+     - 0.8
+     - 1.0
+     - 2.6
+     - 3
+   * - logic
+     - 2.2
+     -
+     -
+     - 2.2
+     - 2.5
+   * - bias
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.1
+     - 0.5
+   * - builds, tests and signoff's own work
+     -
+     -
+     -
+     - 3.4
+     - 4
+   * - whole run
+     -
+     -
+     -
+     - 126.1
+     - 138
+
+Before the cuts, the previous revision's metlc configuration took 231 CPU-minutes on this machine (a run made while other simulations shared the cores, so each figure reads high). Its loop bench took 34.6 to 39.9 CPU-minutes a corner, of which the check run through the macro took 14.8 to 18.3 and the model stage 5.6 to 7.0. The earlier clean-clone run on another machine took 400.8 CPU-minutes and 97 min of wall time. The cuts are the check run on transistors alone from a settled start (N3 in the design review), under KLU, the model stage's 13 shorter oscillator runs read through their settling, tuning runs of 20 ns, the settling run's first reading where the model has settled within 2 ps, and the charge bench's 8 counted cycles.
+
+The whole deck (make loop) ran once at tt in a new clone outside CI, in the background of this work. See Closed loop.
 
 Porting note
 ------------

@@ -245,7 +245,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
    * - M6
      - CI took 400.8 CPU-minutes and 97 minutes of wall time on 8 cores, against 120 minutes a run on a machine that may have 2 cores.
      - blocking
-     - .ci/run prints the CPU time of every bench at every corner and of each fault. The check run starts from a settled tank on transistors alone (N3), the model stage uses fewer and shorter runs, the oscillator decks run under KLU, and the charge bench reads fewer cycles.
+     - .ci/run prints the CPU time of every bench at every corner and of each fault. The check run starts from a settled tank on transistors alone (N3) and runs under KLU, the model stage uses fewer and shorter oscillator runs, the tuning runs are shorter, the settling run is first read where the model has settled within 2 ps, and the charge bench reads fewer cycles.
      - .ci/run's CPU table, recorded in the datasheet's sign-off section.
    * - M8
      - The oscillator stopping after lock is seen within 45 ns, but the automatic restart calibrates on counts with no edge, ends in cal_fail and never relocks when the oscillator returns.

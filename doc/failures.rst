@@ -96,6 +96,9 @@ Logic and models
 - The divider latency was first measured through the whole oscillator and divider chain, and at -40 C that deck's operating point failed. The chain is now driven with a sine of the tank's measured swing and frequency through 100 ohm a side, and agrees with the whole chain within 3 ps at tt.
 - The first drift case on the old oscillator failed: the bands fell 2.5% from -40 to 125 C against a fine range of 2.1 to 2.7%, so with codes held no vctrl reached the target. With the rppd-fed vbias_var of the current oscillator the locked vctrl stays within 0.50 to 0.64 V.
 - The count_error case of the logic bench fails on the fits of the current oscillator: with a calibration count forced by two, the bandwidth leaves 8% of 3.8 MHz (4.17 MHz at tt). Its gain is 575 MHz/V against 640 for the oscillator the earlier fit came from, so the counts between the force modes span only 34 to 41, and at ss test code 3 already drives vctrl to the window's edge. Three attempts missed at ss: counts over 1024 cycles (the fixed shift does not scale with the window, and the retry passed 20 us), test code 4 (force points outside the window), and 1024-cycle up and down counts with the search's vmid count (that count resolves only about one count at vmid, 0.4 of a code). The case stays as a listed miss.
+- The logic ran on the reference divided by 4 and saw a stopped reference only when it returned, read register overrides live during a start, and took counts with no fdiv edge as readings (review findings M1 to M3, M8, N1, N4). Each new logic-bench case (ref_stop, late_write, osc_late, osc_stop, free_divider, ref_gap) failed on that logic before the watchdog, the latched start settings and the oscillator checks went in, and each passes on the current one.
+- The late_write case first asked for exactly the undisturbed pump code. With the ff fit of make model every one of its 28 starts gave code 16 against the undisturbed 17. Each late start begins at another phase of the oscillator against the reference, which moves the lock flag by 64 ns and the code by one, as the sample_sweep case shows. The case now allows that one code step, as every other comparison with the undisturbed start does, and still asks for the same band, count windows and lock flag within 0.1 us.
+- The first shorter model stage took the oscillator's shape from bands 0 and 15 alone. Its gain at band 9 at ss came out 2.8% low against 30 ns runs, and without a run at vmid the fit sat 46 to 95 ppm low there. At -40 C that was enough to move the drift case's 300 MHz start from band 10 to band 9, whose codes held to 125 C gave 2.80 MHz. Band 8 now also runs at the window's middle points and at vmid, and each band's cubic passes through its run nearest vmid. The drift case then picks band 10 again, with the bands' vmid frequencies 42.8 MHz above and 40.8 MHz below 9.6 GHz, so that row rests on about 0.5 MHz of fit accuracy.
 
 Benches
 -------
@@ -117,3 +120,8 @@ Benches
 - ngspice reads `set tag = 10g00` and `if $var = word` as numbers, so the output bench loops over numeric indices.
 - Vectors made with `let` are lost at each new transient, so a worst case carried across runs read empty. The divider bench carries it in `set` variables.
 - The oscillator bench's read window was cut from 5 to 10 ns to 4 to 6.5 ns. The frequency still relaxes with about 2.5 ns there, so the overlap reads about 2 points high, which the late-drift row bounds.
+- The check run through the macro read its power with both outputs gated off, because the logic holds them off until lock, while the power row asks for the locked macro. It read 37.08 mW at tt. The check run now drives both output enables high from the start and reads 36.74 mW, and 37.09 mW with them held low.
+- In the check run through the macro vctrl wandered between 0.5711 and 0.5741 V before the enable, and rose from 0.5733 to 0.5750 V in the 2.5 ns after it with no pump pulse, so the run did not start at the settled point that the model started from. The cause was not found. The check run now has the code lines at their values from the start and holds vctrl at the settled 0.5729 V until the enable, and its model error at tt fell from 6.7% to 4.7%.
+- The dividers' delay behind the tank shrinks by 17 ps at tt and 23 ps at ss after the start, with a time constant of 3 to 4 ns, mostly in the CML-to-CMOS converter and the bias of the second CML divider's clock inputs. Initial conditions on the converter's inputs did not move it. A check run enabled one reference edge earlier, near 45 ns in all, passed the fdiv-period check with twice its margin at ss, but there the delay could still change by just over 1 ps in the last fdiv period before the enable. The run now checks that this delay changes by under 1 ps over that period, and enables between reference edges 7 and 8, about 60 ns in all.
+- make loop in a new clone stopped at once, because the extracted divider it simulates is built by make layout-extract, and with the extraction built the whole deck ran its fixed 0.8 us and exited 1 on 2.70 ps of transient left against the bench's 2 ps. make loop now builds the extraction first and runs the whole deck as the settling run does, read every 32 cycles from where the model has settled until it has settled and locked, with a progress line at each reading. Its first run that way wrote no windows register, so the lock detector kept the reset windows of 256 cycles and needed 3.3 us of steady phase, longer than the run's longest 1.84 us. The whole deck now writes the windows as the settling run does (lock windows of 64 cycles) and starts the PFD one clk_ctrl edge later.
+- KLU first looked a fifth faster than Sparse on the oscillator deck, from runs on a loaded machine. One after the other on a quiet machine the two took the same time (10.8 against 10.9 s and 10.3 against 10.0 s), and KLU stays only on the check deck, where it ran 5.2 against 6.3 CPU-minutes with every figure equal. CPU times are compared from runs made side by side or on a quiet machine.

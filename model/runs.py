@@ -83,6 +83,17 @@ def cold_starts(binary, args, references, folder):
     return _parallel(one, {label: (label, reference) for label, reference in references.items()})
 
 
+def retry_start(binary, args, reference, folder):
+    """Cold start whose oscillator slows at the first up count, so the calibration takes its band step."""
+    plusargs = fit.plusargs(dict(args, step=STEP)) + ["+case=cold", f"+fref={reference:.10g}", "+retry=1"]
+    text = run_case(binary, plusargs, folder, "cold")
+    result = parse_cold(text)
+    steps = _bench().figure(text, "band_steps")
+    if steps != int(steps):
+        raise LogicError(f"band_steps = {steps} is not a whole number")
+    return dict(result, band_steps=int(steps))
+
+
 def step_trajectory(binary, args, band, code, vctrl0, vc1_0, phase0, reference, folder, stop=1e-6):
     """Per-cycle phase errors (s) of a preset start with the first compared pair at phase0."""
     plusargs = fit.plusargs(dict(args, step=STEP)) + [

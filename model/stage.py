@@ -201,19 +201,28 @@ def run(corner=None, folder=None, emit=print):
     binary = runs.build(os.path.join(folder, "logic"))
     marks.append(cpu_seconds())
     starts = runs.cold_starts(binary, args, references, os.path.join(folder, "cold"))
+    retry = runs.retry_start(binary, args, REFERENCES["300"], os.path.join(folder, "cold", "300_retry"))
     marks.append(cpu_seconds())
     results = {}
     for label, reference in references.items():
         start = starts[label]
         check_start(args, start, reference)
         results[label] = dict(start, **dynamics(args, info, start["band"], start["code"], start["vctrl"], reference))
-    report_references(results, emit)
+    check_retry(retry)
+    report_references(results, emit, retry)
     marks.append(cpu_seconds())
 
     emit("# CPU time of the stage")
     for name, begin, end in zip(("blocks", "logic_build", "cold_starts", "loop_equations"), marks, marks[1:]):
         emit(f"cpu_{name}_s = {end - begin:.1f}")
     return {"args": args, "info": info, "results": results, "fit_path": path, "binary": binary}
+
+
+def check_retry(start):
+    """The slowed start must lock after exactly one band step of its calibration."""
+    if start["cal_fail"] or not start["lock"] or start["band_steps"] != 1:
+        raise StageError(f"300 MHz start with the calibration's band step: cal_fail {start['cal_fail']}, "
+                         f"lock {start['lock']}, band steps {start['band_steps']}")
 
 
 def check_start(args, start, reference):
@@ -287,7 +296,7 @@ def report_fit(args, info, emit):
     emit(f"fit_holdout_error_pct = {info['held_out_error'] * 100:.4f}")
 
 
-def report_references(results, emit):
+def report_references(results, emit, retry=None):
     emit("# cold starts on the fitted models, loop equations at each locked point")
     for label, result in results.items():
         emit(f"band_{label} = {result['band']}")
@@ -302,6 +311,13 @@ def report_references(results, emit):
     bandwidths = {label: result["bandwidth"] for label, result in results.items()}
     margins = {label: result["phase_margin"] for label, result in results.items()}
     times = {label: result["lock_time"] for label, result in results.items()}
+    if retry is not None:
+        # the oscillator runs slowed from the first up count, so this start gives a lock time alone
+        emit(f"band_300_retry = {retry['band']}")
+        emit(f"pump_code_300_retry = {retry['code']}")
+        emit(f"band_steps_300_retry = {retry['band_steps']}")
+        emit(f"lock_time_300_retry_us = {retry['lock_time'] * 1e6:.4f}")
+        times["300_retry"] = retry["lock_time"]
     emit(f"bandwidth_mhz = {bandwidths[loop.worst_bandwidth(bandwidths, *BANDWIDTH_LIMITS)] / 1e6:.4f}")
     emit(f"phase_margin_deg = {margins[loop.least(margins)]:.3f}")
     emit(f"lock_time_us = {times[loop.largest(times)] * 1e6:.4f}")

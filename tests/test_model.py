@@ -324,6 +324,26 @@ class Starts(unittest.TestCase):
         self.assertGreater(references["above"], references["below"])
         self.assertTrue(1 <= band <= 14)
 
+    def test_retry_start_must_take_one_band_step(self):
+        good = {"band": 10, "code": 16, "vctrl": 0.52, "cal_fail": 0, "lock": 1, "band_steps": 1}
+        stage.check_retry(good)
+        for bad in (dict(good, band_steps=0), dict(good, band_steps=2), dict(good, cal_fail=1), dict(good, lock=0)):
+            with self.assertRaises(stage.StageError):
+                stage.check_retry(bad)
+
+    def test_retry_start_in_the_lock_time_row(self):
+        lines = []
+        results = {label: {"band": 5, "code": 15, "vctrl": 0.57, "gain": 600e6, "crossover": 2.5e6, "bandwidth": 3.8e6,
+                           "phase_margin": 60.0, "peaking_db": 1.5, "lock_time": time}
+                   for label, time in (("300", 13.2e-6), ("315", 12.8e-6))}
+        retry = {"band": 10, "code": 16, "band_steps": 1, "lock_time": 17.3e-6}
+        stage.report_references(results, lines.append, retry)
+        self.assertIn("lock_time_us = 17.3000", lines)
+        self.assertIn("band_steps_300_retry = 1", lines)
+        lines.clear()
+        stage.report_references(results, lines.append)
+        self.assertIn("lock_time_us = 13.2000", lines)
+
     def test_start_must_sit_on_its_fit(self):
         args = self.args()
         reference = fit.frequency(OSCILLATOR, 7, 0.60) / 32
@@ -404,6 +424,19 @@ class LogicOutput(unittest.TestCase):
         self.assertEqual((result["band"], result["code"], result["lock"], result["cal_fail"]), (7, 12, 1, 0))
         self.assertAlmostEqual(result["vctrl"], 0.5286)
         self.assertAlmostEqual(result["lock_time"], 12.6847e-6)
+
+    def test_retry_start_reads_its_band_steps(self):
+        with tempfile.TemporaryDirectory() as folder:
+            original = runs.run_case
+            try:
+                runs.run_case = lambda binary, plusargs, where, name: COLD + "band_steps = 1\n"
+                self.assertEqual(runs.retry_start("bench", sample_args(), 300e6, folder)["band_steps"], 1)
+                for bad in (COLD, COLD + "band_steps = 1.5\n"):
+                    runs.run_case = lambda binary, plusargs, where, name, text=bad: text
+                    with self.assertRaises(spice.SimulationError):
+                        runs.retry_start("bench", sample_args(), 300e6, folder)
+            finally:
+                runs.run_case = original
 
     def test_cold_start_missing_or_garbled_fails(self):
         for bad in (COLD.replace("band = 7\n", ""), COLD.replace("= 0.5286", "= x0.5"), COLD + "band = 8\n",
