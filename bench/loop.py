@@ -327,20 +327,24 @@ xosc itail_ref fdiv q1 q0 vdd 0 osc_model f0={f0} v0={v0} k1={k1} k2={k2} fnom={
 
 # WHOLE DECK THROUGH METLC
 
-def macro_instance():
-    return """xmacro vdd vdd_osc 0 ref rst_n out5g_p out5g_n out2g5_p out2g5_n lock cal_fail
-+ reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
-+ reg_we reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0 clk_ctrl metlc
-
-* LOADS
-xs5 out5g_p out5g_n 0 sampler
+# samplers and wires on the macro's output pins, and clk_ctrl's wire
+PIN_LOADS = """xs5 out5g_p out5g_n 0 sampler
 xs25 out2g5_p out2g5_n 0 sampler
 xw5p out5g_p 0 cparasitic c=20f
 xw5n out5g_n 0 cparasitic c=20f
 xw25p out2g5_p 0 cparasitic c=20f
 xw25n out2g5_n 0 cparasitic c=20f
 xwclk clk_ctrl 0 cparasitic c=20f
-xwlock lock 0 cparasitic c=10f
+"""
+
+
+def macro_instance():
+    return """xmacro vdd vdd_osc 0 ref rst_n out5g_p out5g_n out2g5_p out2g5_n lock cal_fail
++ reg_addr2 reg_addr1 reg_addr0 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
++ reg_we reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0 clk_ctrl metlc
+
+* LOADS
+""" + PIN_LOADS + """xwlock lock 0 cparasitic c=10f
 xwfail cal_fail 0 cparasitic c=10f
 """
 
@@ -439,14 +443,7 @@ xc_q1 i_q1 0 cparasitic c=10f
 xrw_q0 q0 i_q0 Rparasitic r=10
 xc_q0 i_q0 0 cparasitic c=10f
 * the macro's pins
-xs5 out5g_p out5g_n 0 sampler
-xs25 out2g5_p out2g5_n 0 sampler
-xw5p out5g_p 0 cparasitic c=20f
-xw5n out5g_n 0 cparasitic c=20f
-xw25p out2g5_p 0 cparasitic c=20f
-xw25n out2g5_n 0 cparasitic c=20f
-xwclk clk_ctrl 0 cparasitic c=20f
-"""
+""" + PIN_LOADS
 
 
 def check_deck(corner, band, code, vctrl, vc1, enable_at, kick, title):

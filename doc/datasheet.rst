@@ -151,7 +151,7 @@ The logic bench (bench/logic/logic_tb.sv, Verilator around the real-number model
      - result
    * - reference held still 1 us and 5 us after lock
      - lock and outputs off, lock_lost set, cold start again when it returns
-     - off 35.9 ns after the last clk_ctrl edge, relocked at band 5, code 15 after 15.8 and 15.6 us
+     - off 35.9 ns after the last clk_ctrl edge, relocked at band 5, code 15 after 15.7 and 15.6 us
    * - the same with auto_restart off
      - the logic stays lost
      - outputs off, lock_lost set, busy clear
@@ -163,7 +163,7 @@ The logic bench (bench/logic/logic_tb.sv, Verilator around the real-number model
      - every start ends at band 5, code 15, within 0.1 us of the undisturbed lock flag
    * - oscillator stopped for 5 us after lock
      - outputs off, relock after it returns
-     - off after 44.8 ns, relocked at band 5, code 15 14.9 us after it returns
+     - off after 44.8 ns, relocked at band 5, code 15 14.8 us after it returns
    * - oscillator starting 1, 4, 8 and 15 us late
      - lock at the undisturbed point
      - band 5, code 15 in every case
@@ -179,7 +179,7 @@ The logic synthesises to 3938 cells of the kit's standard cells (61,024 um2, 543
 Loop model
 ----------
 
-The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 15 and 0.35, 0.50, 0.65 and 0.80 V with band 8 at vmid, pump current at seven codes, filter, V2I into the tail, PFD, reference buffer and divider delays), fits the real-number models in model/, cold-starts the logic on them at five references and puts each locked point through the loop equations. Each oscillator run lasts 5.5 ns and is read as an exponential through 0.5 ns window means from 2 ns, because the tank's frequency still relaxes (mostly vbias_var recovering, about 2.5 ns) where a plain window would read it. Against scratch runs of 30 ns at tt, ss and ff, made outside CI, this reads within 89 ppm of the settled frequency, where the earlier plain window of 6 to 8.5 ns read up to 288 ppm high. Each band's cubic passes through its run nearest vmid, where the band search holds vc1. Two more runs, band 5 at 0.425 V and band 10 at 0.725 V, are held out of the fit, and the bench prints the fit's error against them as fit_holdout_error_pct and fails above 0.3%. A single run is also rejected when it lies more than 0.01% rms off its exponential or is still more than 0.1% from settled at its end. A run wrong by 2% at a window end of band 0 or 15 would move the held-out error by only about 0.2%, so the held-out check is a weaker guard against a bad fit point than the outlier test of five points a band that it replaced. Bandwidth and margin come from the full closed-loop transfer with C2, the tail pole and the loop delay (half a reference period, the PFD and the divider). Lock time runs from the start write until the phase error enters and stays within 20 ps, band search included. Figures are from the model fitted to the blocks (schematics, with the extracted HBT divider), from the model bench of the sign-off run below.
+The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 15 and 0.35, 0.50, 0.65 and 0.80 V with band 8 at vmid, pump current at seven codes, filter, V2I into the tail, PFD, reference buffer and divider delays), fits the real-number models in model/, cold-starts the logic on them at five references and puts each locked point through the loop equations. Each oscillator run lasts 5.5 ns and is read as an exponential through 0.5 ns window means from 2 ns, because the tank's frequency still relaxes (mostly vbias_var recovering, about 2.5 ns) where a plain window would read it. Against scratch runs of 30 ns at tt, ss and ff, made outside CI, this reads within 89 ppm of the settled frequency, where the earlier plain window of 6 to 8.5 ns read up to 288 ppm high. Each band's cubic passes through its run nearest vmid, where the band search holds vc1. Two more runs, band 5 at 0.425 V and band 10 at 0.725 V, are held out of the fit, and the bench prints the fit's error against them as fit_holdout_error_pct and fails above 0.3%. A single run is also rejected when it lies more than 0.01% rms off its exponential or is still more than 0.1% from settled at its end. A run wrong by 2% at a window end of band 0 or 15 would move the held-out error by only about 0.2%, so the held-out check is a weaker guard against a bad fit point than the outlier test of five points a band that it replaced. Bandwidth and margin come from the full closed-loop transfer with C2, the tail pole and the loop delay (half a reference period, the PFD and the divider). Lock time runs from the start write until the phase error enters and stays within 20 ps, band search included. The lock_time row also holds a 300 MHz cold start in which the oscillator slows at the first up count, as a supply or temperature step would, by enough that the up and down counts miss the target and the calibration takes its band step. Its locked point rests on the slowed oscillator rather than the fitted one, so it gives a lock time alone. Figures are from the model fitted to the blocks (schematics, with the extracted HBT divider), from the model bench of the sign-off run below.
 
 .. list-table::
    :header-rows: 1
@@ -226,18 +226,25 @@ The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 
      - 3.97 MHz, 59.4 deg, 13.10 us
      - 7, 17, 0.675 V
      - 3.84 MHz, 59.3 deg, 12.89 us
+   * - 300 MHz, oscillator slowed at the first up count so that the calibration takes its band step
+     - 8, 16
+     - lock 17.36 us
+     - 8, 18
+     - lock 16.87 us
+     - 10, 16
+     - lock 17.12 us
    * - worst (rows loop_bandwidth, phase_margin, lock_time)
      -
-     - 3.75 MHz, 60.0 deg, 13.24 us
+     - 3.75 MHz, 60.0 deg, 17.36 us
      -
-     - 3.68 MHz, 59.2 deg, 13.68 us
+     - 3.68 MHz, 59.2 deg, 16.87 us
      -
-     - 3.54 MHz, 58.7 deg, 13.25 us
+     - 3.54 MHz, 58.7 deg, 17.12 us
 
 
 The margin is 60 degrees rather than the 63 first planned, because the V2I and the tail pole lag by 4.3 degrees at 2.5 MHz at tt (6.1 at ss) and the PFD and divider add 0.8 degrees of delay. With the planted fault lpf_c2_unsized (C2 left at 4 pF), the margin at tt falls to 36.6 degrees (the model bench on a patched copy, run outside CI), while the calibration picks the same codes, since it measures Icp R1 at DC.
 
-When the gain counts miss the target, the band steps once and the counts repeat. The logic bench's retry case, a 300 MHz cold start whose calibration needs that band step, reaches and stays within 20 ps 17.34 us after the start write with the tt fit (17.30 us with ss, 17.22 us with ff), against the 20 us of the lock_time row.
+When the gain counts miss the target, the band steps once and the counts repeat. The logic bench's retry case, a 300 MHz cold start whose calibration needs that band step, reaches and stays within 20 ps 17.32 us after the start write with the committed tt fit, and the same start in the model bench gives 17.36, 16.87 and 17.12 us at tt, ss and ff, the worst of the lock_time row.
 
 Band and pump code are held once calibrated. The drift bench calibrates the model at -40 C and at 125 C (tt process) and checks each locked point at the other extreme with the codes held (drift bench of the sign-off run below, model fitted to the blocks with the extracted divider).
 
@@ -260,7 +267,7 @@ Band and pump code are held once calibrated. The drift bench calibrates the mode
      - 0.451 to 0.698 V
      - drift_window_low and high, 0.35 to 0.80 V
 
-The logic bench's count_error case misses the plan's expectation of 8% around 3.8 MHz when a calibration count is forced by two counts: 4.17 MHz at tt, 3.45 and 4.42 MHz with the ss fit, 4.25 MHz with ff. It is on the pending list as a listed miss.
+The logic bench's count_error case misses the plan's expectation of 8% around 3.8 MHz when a calibration count is forced by two counts with the refitted ss model (3.44 and 4.51 MHz) and ff model (4.34 MHz), run by make model. With the tt fit it stays within 8%. It is on the pending list as a listed miss.
 
 Closed loop
 -----------
@@ -600,12 +607,15 @@ Block benches at tt (signoff sim), schematics. More corners are in the failure n
 Known shortfalls
 ----------------
 
-- With a calibration count forced by two, the calibrated bandwidth leaves the plan's 8% around 3.8 MHz (logic bench, count_error, a listed miss). One count step of the pump code is 5 to 7% near the calibrated codes, and at ss the force modes already span the control window.
+- With a calibration count forced by two, the calibrated bandwidth leaves the plan's 8% around 3.8 MHz with the ss and ff fits (3.44 to 4.51 MHz, logic bench count_error run by make model, a listed miss). With the tt fit, which the sign-off run's logic bench uses, it stays within. One count step of the pump code is 5 to 7% near the calibrated codes, and at ss the force modes already span the control window.
 - The 5 GHz gate's shortest pulse through enable and disable is 89.2% of a half period at ff, and it falls to 59% at ss and -40 C (enable bench).
 - Over 20 mismatch samples at tt the 5 GHz duty spreads from 48.3 to 52.5%, with one sample out of 48 to 52%, and five samples do not settle within the bench's window.
 - The 5 GHz output is 273 mV a side at tt, against about 0.4 V for a fully switched buffer.
 - The settling run's behavioural oscillator is fitted 60 mV either side of the locked vctrl, and the transient from a 390 ps start reaches about 100 mV below it.
-- Band and pump code are checked with the codes held over temperature at tt only.
+- Band and pump code are checked with the codes held over temperature at tt only. There the 300 MHz start at -40 C sits almost midway between bands 9 and 10 (42.8 MHz above and 40.8 MHz below 9.6 GHz at vmid), and the fit must place band 10 about 1.3 MHz nearer for the logic to keep it. The refitted model places it 1.78 MHz nearer, so drift_bandwidth_low rests on about 0.5 MHz of fit accuracy. With band 9 the codes held to 125 C give 2.80 MHz.
+- The oscillator stopping after the PFD is enabled and before the lock flag is not detected. The start then waits in lock detection with the outputs off and busy set.
+- A reference gap shorter than about 6 ns during a start is seen neither by the watchdog nor by the counter's check and can move a count by up to 8 counts. Repeated reference gaps restart a start without bound, so a reference that keeps stopping is never reported as osc_fail or cal_fail.
+- The oscillator checks' bounds (1/64 to 1/16 of the count for the first search step) come from the three fits at vmid and have not been checked at the crossings of temperature and supply.
 - The settling run's 20 ps step reads the static phase offset 2 to 3 ps low (see Closed loop).
 - The PFD's pulse in lock is 171 ps rather than 150 ps, set by the kit flip-flop's clock-to-Q and reset-to-Q delays.
 - The V2I's gain follows its resistor, and its slope at 0.80 V is 25% above mid-window at ff and 125 C.

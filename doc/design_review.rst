@@ -251,7 +251,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - The oscillator stopping after lock is seen within 45 ns, but the automatic restart calibrates on counts with no edge, ends in cal_fail and never relocks when the oscillator returns.
      - serious
      - A restart waits for the oscillator as a first start does, and a count with no edge is never a reading.
-     - Logic bench, case osc_stop: outputs off 44.8 ns after the oscillator stops, and a relock at the undisturbed band and code 14.9 us after it returns.
+     - Logic bench, case osc_stop: outputs off 44.8 ns after the oscillator stops, and a relock at the undisturbed band and code 14.8 us after it returns.
    * - N1
      - A CML divide-by-2 with no input can run free near its own rate, giving a count inside the range that band 8 spans, so a check of the count's value passes a dead oscillator.
      - serious
@@ -261,7 +261,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - A separate 256-cycle check of the oscillator adds 0.85 us, which puts a 300 MHz cold start with a band step in the calibration at 19.9 us.
      - serious
      - The checks use the search's own counts and add no window.
-     - Cold starts of the model bench (lock_time at every corner), and the logic bench's retry case, a 300 MHz cold start whose calibration needs its band step, which settles within 20 ps 17.34 us after the start with the tt fit.
+     - The model bench's lock_time row at every corner holds a 300 MHz cold start whose calibration takes its band step (17.36, 16.87 and 17.12 us at tt, ss and ff), and the logic bench's retry case makes the same start on the committed tt fit (17.32 us).
    * - N3
      - A preset start through the register path needs 4 to 6 clk_ctrl cycles before the PFD is enabled, so the ten-cycle check run stays at 83 to 109 ns and 21 to 34 CPU-minutes a corner.
      - serious

@@ -35,7 +35,7 @@ class RunKey(unittest.TestCase):
         self.assertEqual(key, ("ci", "metlc", "faults/lpf_c2_unsized"))
 
     def test_a_run_of_another_copy(self):
-        key = cpu_time.run_key("/tmp/clone/build/signoff/metlc/spec/model/ss", ROOT)
+        key = cpu_time.run_key(os.path.join(os.path.dirname(ROOT), "clone", "build/signoff/metlc/spec/model/ss"), ROOT)
         self.assertEqual(key, ("copy clone", "metlc", "spec/model/ss"))
 
     def test_another_check_of_a_configuration(self):

@@ -992,6 +992,18 @@ module logic_tb;
           $sformatf("%s: band %0d and code %0d, undisturbed %0d and %0d", label, found_band, found_code, plain_band, plain_code));
   endtask
 
+  // Waits up to 25 us from returned for lock or cal_fail, then reads the status and the band and
+  // code in use.
+  task automatic relock_after(real returned, output logic [7:0] status);
+    logic [7:0] value;
+    while (!lock && !cal_fail && now() - returned < 25e-6) @(negedge clk_ctrl);
+    read_register(3'd4, status);
+    read_register(3'd5, value);
+    run_band = int'(value[3:0]);
+    read_register(3'd6, value);
+    run_code = int'(value[4:0]);
+  endtask
+
   // REFERENCE STOPPED AFTER LOCK (M1)
   // The reference is held low in lock, twice with auto_restart and once without. The watchdog
   // flags on the eleventh fdiv edge after the last clk_ctrl edge (three through its
@@ -999,7 +1011,7 @@ module logic_tb;
   // periods. fdiv is allowed 5% slow there, as the pump drives vctrl down from the first edge.
   task automatic case_ref_stop();
     real holds[3] = '{1e-6, 5e-6, 1e-6};
-    logic [7:0] status, value;
+    logic [7:0] status;
     case_name = "ref_stop";
     plain_start();
     cold_start(312.5e6, 45e-6, 0.4e-6);
@@ -1029,12 +1041,7 @@ module logic_tb;
       check(held_off, $sformatf("%s: lock or an output on while the reference was stopped", label));
       returned = now();
       if (restarting) begin
-        while (!lock && !cal_fail && now() - returned < 25e-6) @(negedge clk_ctrl);
-        read_register(3'd4, status);
-        read_register(3'd5, value);
-        run_band = int'(value[3:0]);
-        read_register(3'd6, value);
-        run_code = int'(value[4:0]);
+        relock_after(returned, status);
         $display("ref_stop %s: relocked %.2f us after the reference returned, band %0d, code %0d, status %h",
                  label, (now() - returned) * 1e6, run_band, run_code, status);
         check(lock && now() - returned <= LOCK_TIME, $sformatf("%s: no lock within 20 us of the return", label));
@@ -1116,7 +1123,7 @@ module logic_tb;
   // The oscillator stops for 5 us in lock. The slip must gate the outputs at once, and the
   // restart must wait for the oscillator and lock as the undisturbed start does.
   task automatic case_osc_stop();
-    logic [7:0] status, value;
+    logic [7:0] status;
     real stopped, gated, returned;
     bit held_off = 1'b1;
     case_name = "osc_stop";
@@ -1138,12 +1145,7 @@ module logic_tb;
     check(held_off, "lock, an output or cal_fail on while the oscillator was stopped");
     u_vco.hold(1'b0, 0.0);
     returned = now();
-    while (!lock && !cal_fail && now() - returned < 25e-6) @(negedge clk_ctrl);
-    read_register(3'd4, status);
-    read_register(3'd5, value);
-    run_band = int'(value[3:0]);
-    read_register(3'd6, value);
-    run_code = int'(value[4:0]);
+    relock_after(returned, status);
     $display("osc_stop: outputs off %.1f ns after the stop, relocked %.2f us after the return, band %0d, code %0d, status %h",
              gated * 1e9, (now() - returned) * 1e6, run_band, run_code, status);
     check(lock && now() - returned <= LOCK_TIME, $sformatf("no lock within 20 us of the return, status %h", status));
