@@ -351,9 +351,9 @@ Figures are from the loop bench of the sign-off run below (`signoff run signoff/
      - 40.7 mW
      - power (tt), at most 40 mW
    * - bench CPU time (model stage, tuning, settling, check)
-     - 16.8 min (2.7, 1.3, 7.0, 5.7)
-     - 16.1 min (2.9, 1.4, 6.6, 5.1)
-     - 19.1 min (3.2, 1.7, 7.5, 6.6)
+     - 17.7 min (3.0, 1.7, 7.2, 5.9)
+     - 17.2 min (3.1, 1.7, 7.0, 5.5)
+     - 19.6 min (3.7, 1.9, 7.4, 6.5)
      -
 
 The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The settling run's logic asserts and holds its lock flag before the run ends at every corner. The waveforms of a tt check run of the new deck, a design run outside CI with the same figures as the sign-off run to 0.3 ps, were read with PFD outputs, vctrl, vc1, the tail gate, the tank and fdiv saved. vctrl and vc1 hold at 0.5729 V and up and dn stay low until the enable. The tank settles at 9.9998 GHz with 0.217 V a side from about 13 ns, and the tail gate at 0.4646 V. The reference's two half moves show as two periods of 3.5 ns with no pulse cut short. After the enable the up pulses hold at 169 ps while dn shrinks from 337 to 292 ps, vctrl falls from 0.5729 to 0.5346 V as the proportional step, and the error falls from 175.0 to 131.2 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of that run's tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
@@ -623,9 +623,9 @@ Known shortfalls
 Sign-off run
 ------------
 
-`.ci/run` in a clean clone, with an empty HOME, on an 8-core machine of the kind CI runs on, rebuilt every netlist, drew and extracted the divider, ran `make test` and then `signoff run` on both configurations with one job a core. signoff/div2_hbt.toml ended SIGNOFF PASS (DRC, LVS, extraction, divider_duty at every corner, and the layout fault caught by lvs). signoff/metlc.toml ended SIGNOFF OPEN, with 27 of 34 spec items passed and every failing row on signoff/pending, and both of its planted faults caught. The spec check took 24.5 min and the faults 3.2 min. The whole run took 30 min of wall time and 126.1 CPU-minutes.
+`.ci/run` in a clean clone, with an empty HOME, on an 8-core machine of the kind CI runs on, rebuilt every netlist, drew and extracted the divider, ran `make test` and then `signoff run` on both configurations with one job a core. signoff/div2_hbt.toml ended SIGNOFF PASS (DRC, LVS, extraction, divider_duty at every corner, and the layout fault caught by lvs). signoff/metlc.toml ended SIGNOFF OPEN, with 27 of 34 spec items passed and every failing row on signoff/pending, and both of its planted faults caught. The spec check took 25.9 min and the faults 3.3 min. The whole run took 32 min of wall time and 135.8 CPU-minutes, and exited 0. The whole deck of make loop ran on one more core of the same machine all the while.
 
-.ci/run samples the CPU time of every process that works for a signoff run from /proc (.ci/cpu_time.py) and prints it by bench, corner and fault. A process that lives under half a second can be missed, and the difference from the shell's own total is printed as the rest. The table below is that print of the run above, with each bench's allocation. The allocations keep the whole run within 150 CPU-minutes on 8 cores, which lets a machine with 2 cores finish within CI's 120 minutes, and they leave 12 CPU-minutes for the parts not built yet (the logic's flow, the noise budget and the spur bench).
+.ci/run samples the CPU time of every process that works for a signoff run from /proc (.ci/cpu_time.py) and prints it by bench, corner and fault. A process that lives under half a second can be missed, and the difference from the shell's own total is printed as the rest. The table below is that print of the run above, with each bench's allocation. The allocations keep the whole run within 150 CPU-minutes on 8 cores, which lets a machine with 2 cores finish within CI's 120 minutes, and they leave 6 CPU-minutes for the parts not built yet (the logic's flow, the noise budget and the spur bench).
 
 .. list-table::
    :header-rows: 1
@@ -637,34 +637,34 @@ Sign-off run
      - all, CPU-minutes
      - allocation
    * - loop
-     - 16.7
-     - 16.0
-     - 19.0
-     - 51.6
+     - 17.6
+     - 17.1
+     - 19.5
+     - 54.3
      - 56
    * - vco
-     - 5.7
-     - 5.9
-     - 7.0
-     - 18.6
-     - 20
+     - 6.2
+     - 6.3
+     - 7.6
+     - 20.1
+     - 21
    * - output (tt with 20 mismatch samples)
-     - 9.1
+     - 9.5
      - 0.5
      - 0.5
-     - 10.0
+     - 10.5
      - 11
    * - model
-     - 2.5
-     - 2.7
-     - 3.1
-     - 8.3
-     - 9
+     - 2.8
+     - 2.9
+     - 3.4
+     - 9.2
+     - 10
    * - fault lpf_c2_unsized (model bench at every corner)
      -
      -
      -
-     - 8.2
+     - 8.4
      - 9
    * - fault logic_copy_select (logic bench)
      -
@@ -673,53 +673,55 @@ Sign-off run
      - 2.3
      - 2.5
    * - div2_hbt (signoff/div2_hbt.toml, with DRC, LVS and its layout fault)
-     - 2.1
-     - 2.3
-     - 2.3
-     - 6.9
-     - 7.5
-   * - charge
      - 2.2
-     - 2.2
-     - 2.1
-     - 6.5
-     - 7
-   * - drift
-     - 5.4
-     -
-     -
-     - 5.4
-     - 6
-   * - enable
-     - 0.8
-     - 0.8
-     - 1.0
      - 2.6
-     - 3
-   * - logic
-     - 2.2
-     -
-     -
-     - 2.2
+     - 2.6
+     - 7.6
+     - 8
+   * - charge
+     - 2.7
+     - 2.8
      - 2.5
+     - 8.0
+     - 8.5
+   * - drift
+     - 6.3
+     -
+     -
+     - 6.3
+     - 7
+   * - enable
+     - 0.9
+     - 1.0
+     - 1.1
+     - 3.0
+     - 3.5
+   * - logic
+     - 2.5
+     -
+     -
+     - 2.5
+     - 3
    * - bias
      - 0.0
      - 0.0
      - 0.0
-     - 0.1
+     - 0.0
      - 0.5
    * - builds, tests and signoff's own work
      -
      -
      -
-     - 3.4
+     - 3.6
      - 4
    * - whole run
      -
      -
      -
-     - 126.1
-     - 138
+     - 135.8
+     - 144
+
+An earlier clean-clone run, made before the lock_time row took its retry start, gave the same figures but for lock_time (13.24, 13.68 and 13.25 us without that start) and took 126.1 CPU-minutes in 30 min.
 
 Before the cuts, the previous revision's metlc configuration took 231 CPU-minutes on this machine (a run made while other simulations shared the cores, so each figure reads high). Its loop bench took 34.6 to 39.9 CPU-minutes a corner, of which the check run through the macro took 14.8 to 18.3 and the model stage 5.6 to 7.0. The earlier clean-clone run on another machine took 400.8 CPU-minutes and 97 min of wall time. The cuts are the check run on transistors alone from a settled start (N3 in the design review), under KLU, the model stage's 13 shorter oscillator runs read through their settling, tuning runs of 20 ns, the settling run's first reading where the model has settled within 2 ps, and the charge bench's 8 counted cycles.
 

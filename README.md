@@ -16,7 +16,7 @@ The oscillator and the HBT divider run from vdd_osc (2.5 V), everything else fro
 
 ## Results
 
-The HBT divide-by-2 is drawn (doc/div2_hbt_layout.png), and every bench that uses it simulates its extraction. The other blocks are schematics at transistor level with estimated wire loads, and the model is fitted to them. Each figure names its bench and corner. They are the figures of `signoff run` on signoff/metlc.toml and signoff/div2_hbt.toml as .ci/run makes it in a clean clone (30 min of wall time and 126.1 CPU-minutes on 8 cores, against 150), and doc/datasheet.rst lists the runs and each bench's CPU time.
+The HBT divide-by-2 is drawn (doc/div2_hbt_layout.png), and every bench that uses it simulates its extraction. The other blocks are schematics at transistor level with estimated wire loads, and the model is fitted to them. Each figure names its bench and corner. They are the figures of `signoff run` on signoff/metlc.toml and signoff/div2_hbt.toml as .ci/run makes it in a clean clone (32 min of wall time and 135.8 CPU-minutes on 8 cores, against 150), and doc/datasheet.rst lists the runs and each bench's CPU time.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
