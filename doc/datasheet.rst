@@ -272,7 +272,7 @@ The logic bench's count_error case misses the plan's expectation of 8% around 3.
 Closed loop
 -----------
 
-The whole deck of schematic transistors runs about 5 ns of circuit time a CPU-minute at tt on this machine (a 20 ns slice of the loop_slice bench projects 151 min for 0.8 us), and from a 400 ps start it needs about 1 us after the enable to settle, so it takes hours a corner. The loop bench therefore uses the two-run form at every corner.
+The whole deck of schematic transistors runs 5 to 9 ns of circuit time a CPU-minute at tt on this machine (a 20 ns slice of the loop_slice bench projects 151 min for 0.8 us, and make loop's run below averaged 8.7 ns), and from a 400 ps start it needs about 1 us after the enable to settle, so it takes hours a corner. The loop bench therefore uses the two-run form at every corner.
 
 - The settling run keeps the reference buffer, PFD, pump, filter, V2I and bias as schematic transistors, with the logic in d_cosim, and replaces the oscillator and dividers with spice/osc_model.spice, whose frequency follows a parabola fitted to three runs of the schematic oscillator at the locked vctrl and 60 mV either side. The logic's preset start enables the PFD with fdiv about 390 ps ahead. The run is first read where the model, started alike, has settled within 2 ps, and then every 32 cycles until an exponential fitted to the error leaves under 2 ps of transient at the start of the last 32 cycles and the lock flag has risen.
 - The check run is the pll_core level on transistors alone, with the extracted HBT divider. Nothing of the logic acts in it but the PFD's enable, so its control lines (band, pump code, force, the PFD enable and both output enables) come from sources with 50 ps edges through 100 ohm into kit buffers (sg13g2_buf_1), and the code lines then pass the same 10 ohm wires as in the macro. Band and code are set from the start, force is 00 and both outputs run, as in lock. vctrl and vc1 start at the settled run's values and the tank is kicked. The run stops at 19.7 ns, reads fdiv and ref_int, moves the reference in two halves while it is low, and times the enable between reference edges 7 and 8 so that fdiv leads by about 175 ps at the first compared pair. Before the enable the fdiv period, the tank frequency and the dividers' delay behind the tank (under 1 ps of change over the last fdiv period) must have settled. It then runs ten reference cycles, about 60 ns in all, counts the oscillator cycles in every fdiv period, checks that the pump moves C1 against the error and reads the power of both supplies.
@@ -356,7 +356,9 @@ Figures are from the loop bench of the sign-off run below (`signoff run signoff/
      - 19.6 min (3.7, 1.9, 7.4, 6.5)
      -
 
-The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The settling run's logic asserts and holds its lock flag before the run ends at every corner. The waveforms of a tt check run of the new deck, a design run outside CI with the same figures as the sign-off run to 0.3 ps, were read with PFD outputs, vctrl, vc1, the tail gate, the tank and fdiv saved. vctrl and vc1 hold at 0.5729 V and up and dn stay low until the enable. The tank settles at 9.9998 GHz with 0.217 V a side from about 13 ns, and the tail gate at 0.4646 V. The reference's two half moves show as two periods of 3.5 ns with no pulse cut short. After the enable the up pulses hold at 169 ps while dn shrinks from 337 to 292 ps, vctrl falls from 0.5729 to 0.5346 V as the proportional step, and the error falls from 175.0 to 131.2 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. The lock transient of that run's tt settling run, with the model's trace, is in lock_transient.png, drawn by plots/lock_transient.py from the bench's phase_error.csv and phase_error_model.csv.
+The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The settling run's logic asserts and holds its lock flag before the run ends at every corner. The waveforms of a tt check run of the new deck, a design run outside CI with the same figures as the sign-off run to 0.3 ps, were read with PFD outputs, vctrl, vc1, the tail gate, the tank and fdiv saved. vctrl and vc1 hold at 0.5729 V and up and dn stay low until the enable. The tank settles at 9.9998 GHz with 0.217 V a side from about 13 ns, and the tail gate at 0.4646 V. The reference's two half moves show as two periods of 3.5 ns with no pulse cut short. After the enable the up pulses hold at 169 ps while dn shrinks from 337 to 292 ps, vctrl falls from 0.5729 to 0.5346 V as the proportional step, and the error falls from 175.0 to 131.2 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. 
+
+The whole deck through the macro, with the logic in d_cosim and the extracted divider, ran once at tt as `make loop CORNER=tt` in a new clone, outside CI, on the revision before the logic's watchdog and the shorter model stage went in. Its circuits are those of the sign-off run. It took 3 h 56 min of wall time in all, 212 CPU-minutes of it for the 1.84 us transient, about 8.7 ns of circuit time a CPU-minute on average and 5 ns over its first 20 ns. The preset start enabled the PFD at 51.2 ns with fdiv 400.4 ps ahead, the error undershot to -71.8 ps at 255 ns, and over the last 32 cycles it lay within 1.47 ps (mean 1.39 ps), with 1.1 ps of fitted transient left and vctrl at 0.5731 V against the settling run's 0.5732 V. The model, started from the same point, agrees within 7.4% over the whole run. Its power, 37.38 mW, was read with both outputs gated off, since the logic had not flagged lock. The run did not write the windows register, so the lock detector kept its reset windows of 256 cycles, which need 3.3 us of steady phase, and the bench ended on its own check with no lock flag by 1.84 us. The whole deck now writes the windows as the settling run does, and that run to the lock flag has not been made yet (loop:whole_deck_lock on the pending list). lock_transient.png shows the whole deck's error, its model's and the settling run's of the loop bench at tt, drawn by plots/lock_transient.py from the runs' phase_error.csv and phase_error_model.csv.
 
 The pump's net charge a reference cycle with ref_int and fdiv aligned at the PFD (charge bench, schematic reference buffer, PFD, pump, filter and V2I, code 8, worst of vctrl 0.35, 0.575 and 0.80 V) is 0.353 fC at tt, 0.089 fC at ss and 0.238 fC at ff (the sign-off run's charge bench, 8 cycles read after 4; row pump_offset, at most 0.40 fC). At code 8 (32 uA) 0.353 fC is a static offset of 11 ps. The worst case at every corner is the top of the window.
 
