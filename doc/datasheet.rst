@@ -723,7 +723,7 @@ Sign-off run
      - 135.8
      - 144
 
-An earlier clean-clone run, made before the lock_time row took its retry start, gave the same figures but for lock_time (13.24, 13.68 and 13.25 us without that start) and took 126.1 CPU-minutes in 30 min.
+A last clean-clone run of the final revision, with nothing else on the machine, gave the same figures in 28 min and 122.4 CPU-minutes. An earlier clean-clone run, made before the lock_time row took its retry start, gave the same figures but for lock_time (13.24, 13.68 and 13.25 us without that start) and took 126.1 CPU-minutes in 30 min.
 
 Before the cuts, the previous revision's metlc configuration took 231 CPU-minutes on this machine (a run made while other simulations shared the cores, so each figure reads high). Its loop bench took 34.6 to 39.9 CPU-minutes a corner, of which the check run through the macro took 14.8 to 18.3 and the model stage 5.6 to 7.0. The earlier clean-clone run on another machine took 400.8 CPU-minutes and 97 min of wall time. The cuts are the check run on transistors alone from a settled start (N3 in the design review), under KLU, the model stage's 13 shorter oscillator runs read through their settling, tuning runs of 20 ns, the settling run's first reading where the model has settled within 2 ps, and the charge bench's 8 counted cycles.
 
