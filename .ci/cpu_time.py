@@ -96,6 +96,8 @@ def watch(out, root, period):
 
 def table(totals, whole):
     """Lines of the CPU table: each bench by corner, each other check, each fault, and the rest."""
+    if not totals:
+        raise WatchError("no process of a signoff run was seen")
     benches, checks, faults = {}, {}, {}
     for label, seconds in totals.items():
         parts = label.split("\t")

@@ -72,6 +72,10 @@ class Table(unittest.TestCase):
         with self.assertRaises(cpu_time.WatchError):
             cpu_time.table(self.totals(), whole=100.0)
 
+    def test_an_empty_record_fails(self):
+        with self.assertRaises(cpu_time.WatchError):
+            cpu_time.table({}, 60.0)
+
     def test_an_unreadable_entry_fails(self):
         with self.assertRaises(cpu_time.WatchError):
             cpu_time.table({"metlc spec/loop/tt": 1.0}, None)
