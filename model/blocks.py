@@ -455,6 +455,9 @@ xwfdiv fdiv 0 cparasitic c=20f
 xwq1 q1 0 cparasitic c=20f
 xwq0 q0 0 cparasitic c=20f
 
+* The HBT latches' operating point does not converge at ss and -40 C without a shunt.
+* 1 Tohm from each node to ground moves no delay of the chain.
+.option rshunt=1e12
 .save {saved}
 .tran {DIVIDER_STEP} {DIVIDER_STOP} 0 {DIVIDER_STEP}
 """ + _control(f"run\nwrdata divider.txt {saved}")
