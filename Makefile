@@ -63,6 +63,12 @@ model: netlists
 	  test $${PIPESTATUS[0]} -eq 0 && tail -n 1 $$log | grep -qx 'failures = 0' || \
 	  { echo "error: the logic bench fails on model/fit_$(CORNER).args" >&2; exit 1; }
 
+# codes held over temperature at one process corner: calibrated at -40 C and at 125 C, each
+# checked at the other (the sign-off run holds the rows at tt)
+.PHONY: drift
+drift: netlists layout-extract
+	signoff sim signoff/metlc.toml drift --corner $(CORNER) --out build/drift/$(CORNER)
+
 # each block bench once at ss -40 C, ff 125 C at 0.95 supply and tt with both passive extremes
 # (KEEP=1 reads back the runs that finished earlier)
 .PHONY: crossings

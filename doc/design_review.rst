@@ -216,7 +216,7 @@ Review of the changed plan
 Review of the logic, the model, the corners and the drawn divider
 -----------------------------------------------------------------
 
-The project was read again after the logic, the fitted model and the drawn HBT divider had landed: its configurations, pending list, netlists and datasheet, a clean-clone CI run, the bias bench at two crossings, the model's loop figures recomputed by an independent closed-loop calculation, and logic cases run around the real-number models that the logic bench did not hold. The plan as changed for these cases was then given, with the specification alone, to one reviewer who worked cases through the changed parts by hand (N1 to N5). M4, M5, M7 and N5 concern the bias and the output path, which are reworked separately, and are not in this table yet.
+The project was read again after the logic, the fitted model and the drawn HBT divider had landed: its configurations, pending list, netlists and datasheet, a clean-clone CI run, the bias bench at two crossings, the model's loop figures recomputed by an independent closed-loop calculation, and logic cases run around the real-number models that the logic bench did not hold. The plan as changed for these cases was then given, with the specification alone, to one reviewer who worked cases through the changed parts by hand (N1 to N5). M4, M5 and N5 concern the bias and the output path, whose rework is not in this revision yet.
 
 .. list-table::
    :header-rows: 1
@@ -242,11 +242,26 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - moderate
      - A count window in which a clk_ctrl cycle adds fewer than 8 counts is never a reading, and the first search step must move the count the expected way. Either fault returns to the bias wait, eight attempts in all, and then sets osc_fail, a status bit of its own.
      - Logic bench, case osc_late: the oscillator 1, 4, 8 and 15 us late locks at the undisturbed band and code, and 30 us late gives osc_fail at 16.7 us.
+   * - M4
+     - Every CML and HBT stage current is a plain copy of the beta multiplier: 12.9 uA at ss and -40 C, 20.2 uA at tt, 34.0 uA at ff and 125 C. At ss and cold the divider outputs fall to about 0.09 V a side and the enable bench's shortest pulses to 59% and 44%, and at ff and hot every stage burns 1.7 times its tt current.
+     - serious
+     - Not in this revision. A bias that forces half of vdd across a 30 kohm rppd through an OTA, with PMOS copies for the eight stages and vcm, is built on branch wip/bias and holds a stage replica's I R within -6.7 to +3.2% of tt over the corners and crossings. On it the stages lose speed at ss and 125 C (17.1 uA against 24.0 uA), and the present output gate's shortest pulses there fall to 70.1% and 22.2%, so it waits for an output gate sized for that current.
+     - review:M4 and crossing:enable_ss_cold on the pending list. The bias bench of that branch at tt, ss, ff and the four crossings (swing_ref_mv).
+   * - M5
+     - Each output path draws 7.3 mA, the 5 GHz output is 273 mV a side, the 5 GHz gate's shortest pulse is 89.2% at ff, and the 5 GHz duty spreads 48.3 to 52.5% over 15 mismatch samples with 5 more unsettled. The HBT divider's coupled output is 0.15 V a side with 9 mV/ps edges and settles in about 20 ns.
+     - serious
+     - Not in this revision. A stronger HBT divider output (an Nx=2 pair at 2.5 mA into rppd and rsil loads from vdd_osc, 390 fF coupling with 2.3 kohm to vcm) is drawn on branch wip/bias, and gives 0.30 to 0.39 V a side at tt, ss and ff on the constant-swing bias, with the divider's sign-off passing. It raises the macro's power to 41.7 mW at tt with the present gates, so it waits for the lean output gate (branch wip/output), which does not yet give 90% pulses at ss.
+     - review:M5, duty_cycle_mismatch and enable_pulse_5g on the pending list.
    * - M6
      - CI took 400.8 CPU-minutes and 97 minutes of wall time on 8 cores, against 120 minutes a run on a machine that may have 2 cores.
      - blocking
      - .ci/run prints the CPU time of every bench at every corner and of each fault. The check run starts from a settled tank on transistors alone (N3) and runs under KLU, the model stage uses fewer and shorter oscillator runs, the tuning runs are shorter, the settling run is first read where the model has settled within 2 ps, and the charge bench reads fewer cycles.
      - .ci/run's CPU table, recorded in the datasheet's sign-off section: 135.8 CPU-minutes and 32 min of wall time in the clean-clone run on 8 cores, the loop bench 17.2 to 19.6 CPU-minutes a corner.
+   * - M7
+     - The codes-held drift case runs at tt only, since at ss and -40 C its divider-delay deck fails its operating point (review:C1).
+     - moderate
+     - The divider-delay deck shunts every node with 1 Tohm and now converges there (its delay at tt moves by under 0.001 ps). make drift runs the case at another process corner.
+     - make drift CORNER=ff meets every drift row (3.27 to 4.20 MHz, 57.3 deg, 0.507 to 0.696 V). At ss the converter's clk125 runs irregular until 10.6 ns of the -40 C deck and the case gives no figure, which review:C1 on the pending list keeps open.
    * - M8
      - The oscillator stopping after lock is seen within 45 ns, but the automatic restart calibrates on counts with no edge, ends in cal_fail and never relocks when the oscillator returns.
      - serious
@@ -272,3 +287,8 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - serious
      - A reference stall during a start restarts the start without setting lock_lost, and a clk_ctrl cycle that adds more than 24 counts (a gap over about 6 ns) restarts it too. lock_lost is set only after lock.
      - Logic bench, case ref_gap: a 60 ns gap in each of the eight count windows and a 10 ns gap in the up count, each start ending at the undisturbed band and code with no lock_lost.
+   * - N5
+     - A stronger HBT divide-by-2 output stage drives about 66 fF a side, so edges twice as fast need 1.2 to 2.4 mA more, and the power table lacked it: 33 to 36 mW at tt against the 32 mW aim.
+     - moderate
+     - Not in this revision. The drawn stronger stage (branch wip/bias) draws 4.38 mA from vdd_osc at tt against 2.69 mA before, and the check run read 41.7 mW at tt with the present output gates, so the lean gates must take back about 10 mW.
+     - review:M5 on the pending list.

@@ -45,6 +45,7 @@ CML dividers, cml2cmos and TSPC
 - A perfectly symmetric divider stayed balanced in the noiseless simulation and never started. One master load is 1% longer. At ss the hold pairs' gain was still below one, so they were widened as well.
 - Charge sharing in the TSPC output stage pulled the held-high node to 0.79 V. The evaluate stage was widened, the output stage narrowed and the output inverters given a low trip point.
 - cml2cmos gave 52% duty until its input PMOS was trimmed from 2 to 1.6 um.
+- The model's divider-delay deck failed its operating point at ss and -40 C (review:C1). Newton, gmin and source stepping all failed at a clock transistor of the HBT divider's master latch. A 1 Tohm shunt from every node to ground (`.option rshunt`) lets it converge and moves the chain's delay at tt by under 0.001 ps. The run then showed the converter's clk125 irregular until 10.6 ns, so the ss drift case still gives no figure.
 
 Pump and filter
 ---------------
