@@ -729,6 +729,8 @@ A last clean-clone run of the final revision, with nothing else on the machine, 
 
 Before the cuts, the previous revision's metlc configuration took 231 CPU-minutes on this machine (a run made while other simulations shared the cores, so each figure reads high). Its loop bench took 34.6 to 39.9 CPU-minutes a corner, of which the check run through the macro took 14.8 to 18.3 and the model stage 5.6 to 7.0. The earlier clean-clone run on another machine took 400.8 CPU-minutes and 97 min of wall time. The cuts are the check run on transistors alone from a settled start (N3 in the design review), under KLU, the model stage's 13 shorter oscillator runs read through their settling, tuning runs of 20 ns, the settling run's first reading where the model has settled within 2 ps, and the charge bench's 8 counted cycles.
 
+The clean-clone run of the revision that added make drift and the divider-delay deck's shunt gave the same figures in 36 min and 149.2 CPU-minutes, while a loop bench, enable runs and part of make loop shared the machine, so its CPU figures read high.
+
 The whole deck (make loop) ran once at tt in a new clone outside CI, in the background of this work. See Closed loop.
 
 Porting note

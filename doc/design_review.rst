@@ -250,7 +250,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
    * - M5
      - Each output path draws 7.3 mA, the 5 GHz output is 273 mV a side, the 5 GHz gate's shortest pulse is 89.2% at ff, and the 5 GHz duty spreads 48.3 to 52.5% over 15 mismatch samples with 5 more unsettled. The HBT divider's coupled output is 0.15 V a side with 9 mV/ps edges and settles in about 20 ns.
      - serious
-     - Not in this revision. A stronger HBT divider output (an Nx=2 pair at 2.5 mA into rppd and rsil loads from vdd_osc, 390 fF coupling with 2.3 kohm to vcm) is drawn on branch wip/bias, and gives 0.30 to 0.39 V a side at tt, ss and ff on the constant-swing bias, with the divider's sign-off passing. It raises the macro's power to 41.7 mW at tt with the present gates, so it waits for the lean output gate (branch wip/output), which does not yet give 90% pulses at ss.
+     - Not in this revision. Branch wip/output holds a stronger HBT divider output (2 mA into 530 ohm from vdd_osc, 390 fF with 2 kohm to vcm: 0.32 to 0.37 V a side, settled by 3 ns) and a lean gate (CMOS capture latch, retime latch, master-slave flip-flop and AND, 3.27 mA a path with the buffer). On the beta multiplier's bias it meets enable_pulse_5g and enable_pulse_2g5 at tt, ss and ff (93.5% and 95.8% at ss) and reads 31.29 mW at tt, and the duty spreads 47.73 to 52.46% over 20 settled samples. Its clean-clone sign-off run failed only at the ff check run, whose operating point warned of a singular matrix at the gate's coupled clock node.
      - review:M5, duty_cycle_mismatch and enable_pulse_5g on the pending list.
    * - M6
      - CI took 400.8 CPU-minutes and 97 minutes of wall time on 8 cores, against 120 minutes a run on a machine that may have 2 cores.
@@ -290,5 +290,5 @@ The project was read again after the logic, the fitted model and the drawn HBT d
    * - N5
      - A stronger HBT divide-by-2 output stage drives about 66 fF a side, so edges twice as fast need 1.2 to 2.4 mA more, and the power table lacked it: 33 to 36 mW at tt against the 32 mW aim.
      - moderate
-     - Not in this revision. The drawn stronger stage (branch wip/bias) draws 4.38 mA from vdd_osc at tt against 2.69 mA before, and the check run read 41.7 mW at tt with the present output gates, so the lean gates must take back about 10 mW.
+     - Not in this revision. The stronger stage of branch wip/output draws 4.13 mA from vdd_osc at tt against 2.69 mA before, and with the lean gates the check run reads 31.29 mW at tt (41.7 mW with the present gates).
      - review:M5 on the pending list.
