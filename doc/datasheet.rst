@@ -267,7 +267,7 @@ Band and pump code are held once calibrated. The drift bench calibrates the mode
      - 0.451 to 0.698 V
      - drift_window_low and high, 0.35 to 0.80 V
 
-The sign-off run holds the drift rows at tt. `make drift CORNER=ff` runs the same case on the ff process and meets every drift row: 3.27 to 4.20 MHz, at least 57.3 deg, and vctrl from 0.507 to 0.696 V (a run of this revision outside CI). At ss the divider-delay deck at -40 C needed a 1 Tohm shunt on every node to reach its operating point, and it now runs, but the converter's clk125 runs irregular until 10.6 ns, so the delay read from 9 ns varies by 409.8 ps and the ss case gives no figure (review:C1 on the pending list).
+The sign-off run holds the drift rows at tt. `make drift CORNER=ff` runs the same case on the ff process. Its command (`signoff sim signoff/metlc.toml drift --corner ff`, run outside CI on this revision's circuits) meets every drift row: 3.27 to 4.20 MHz, at least 57.3 deg, and vctrl from 0.507 to 0.696 V. The ss figures below come from the same command at ss. At ss the divider-delay deck at -40 C needed a 1 Tohm shunt on every node to reach its operating point, and it now runs, but the converter's clk125 runs irregular until 10.6 ns, so the delay read from 9 ns varies by 409.8 ps and the ss case gives no figure (review:C1 on the pending list).
 
 The logic bench's count_error case misses the plan's expectation of 8% around 3.8 MHz when a calibration count is forced by two counts with the refitted ss model (3.44 and 4.51 MHz) and ff model (4.34 MHz), run by make model. With the tt fit it stays within 8%. It is on the pending list as a listed miss.
 
@@ -616,7 +616,7 @@ Known shortfalls
 - Over 20 mismatch samples at tt the 5 GHz duty spreads from 48.3 to 52.5%, with one sample out of 48 to 52%, and five samples do not settle within the bench's window.
 - The 5 GHz output is 273 mV a side at tt, against about 0.4 V for a fully switched buffer.
 - The settling run's behavioural oscillator is fitted 60 mV either side of the locked vctrl, and the transient from a 390 ps start reaches about 100 mV below it.
-- Band and pump code are checked with the codes held over temperature at tt in the sign-off run and at ff by make drift. The ss case gives no figure yet. There the 300 MHz start at -40 C sits almost midway between bands 9 and 10 (42.8 MHz above and 40.8 MHz below 9.6 GHz at vmid), and the fit must place band 10 about 1.3 MHz nearer for the logic to keep it. The refitted model places it 1.78 MHz nearer, so drift_bandwidth_low rests on about 0.5 MHz of fit accuracy. With band 9 the codes held to 125 C give 2.80 MHz.
+- Band and pump code are checked with the codes held over temperature at tt in the sign-off run and at ff by make drift. The ss case gives no figure yet. At tt the 300 MHz start at -40 C sits almost midway between bands 9 and 10 (42.8 MHz above and 40.8 MHz below 9.6 GHz at vmid), and the fit must place band 10 about 1.3 MHz nearer for the logic to keep it. The refitted model places it 1.78 MHz nearer, so drift_bandwidth_low rests on about 0.5 MHz of fit accuracy. With band 9 the codes held to 125 C give 2.80 MHz.
 - The oscillator stopping after the PFD is enabled and before the lock flag is not detected. The start then waits in lock detection with the outputs off and busy set.
 - A reference gap shorter than about 6 ns during a start is seen neither by the watchdog nor by the counter's check and can move a count by up to 8 counts. Repeated reference gaps restart a start without bound, so a reference that keeps stopping is never reported as osc_fail or cal_fail.
 - The oscillator checks' bounds (1/64 to 1/16 of the count for the first search step) come from the three fits at vmid and have not been checked at the crossings of temperature and supply.
