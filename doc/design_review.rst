@@ -216,7 +216,7 @@ Review of the changed plan
 Review of the logic, the model, the corners and the drawn divider
 -----------------------------------------------------------------
 
-The project was read again after the logic, the fitted model and the drawn HBT divider had landed: its configurations, pending list, netlists and datasheet, a clean-clone CI run, the bias bench at two crossings, the model's loop figures recomputed by an independent closed-loop calculation, and logic cases run around the real-number models that the logic bench did not hold. The plan as changed for these cases was then given, with the specification alone, to one reviewer who worked cases through the changed parts by hand (N1 to N5). M4, M5 and N5 concern the bias and the output path, whose rework is not in this revision yet.
+The project was read again after the logic, the fitted model and the drawn HBT divider had landed: its configurations, pending list, netlists and datasheet, a clean-clone CI run, the bias bench at two crossings, the model's loop figures recomputed by an independent closed-loop calculation, and logic cases run around the real-number models that the logic bench did not hold. The plan as changed for these cases was then given, with the specification alone, to one reviewer who worked cases through the changed parts by hand (N1 to N5). M4, M5 and N5 concern the bias and the output path, whose rework is not in this revision.
 
 .. list-table::
    :header-rows: 1
@@ -245,13 +245,13 @@ The project was read again after the logic, the fitted model and the drawn HBT d
    * - M4
      - Every CML and HBT stage current is a plain copy of the beta multiplier: 12.9 uA at ss and -40 C, 20.2 uA at tt, 34.0 uA at ff and 125 C. At ss and cold the divider outputs fall to about 0.09 V a side and the enable bench's shortest pulses to 59% and 44%, and at ff and hot every stage burns 1.7 times its tt current.
      - serious
-     - Not in this revision. A bias that forces half of vdd across a 30 kohm rppd through an OTA, with PMOS copies for the eight stages and vcm, is built on branch wip/bias and holds a stage replica's I R within -6.7 to +3.2% of tt over the corners and crossings. On it the stages lose speed at ss and 125 C (17.1 uA against 24.0 uA), and the present output gate's shortest pulses there fall to 70.1% and 22.2%, so it waits for an output gate sized for that current.
-     - review:M4 and crossing:enable_ss_cold on the pending list. The bias bench of that branch at tt, ss, ff and the four crossings (swing_ref_mv).
+     - Not in this revision. A bias that forces half of vdd across a 30 kohm rppd through an OTA, with PMOS copies for the eight stages and vcm, holds its own I R replica within -5.6 to +6.6% of tt at the crossings. The clocked tails of div2_cml followed the coupled clock rather than the bias, so each latch got a tail mirrored from ibias under its clock pair. The 2.5 GHz divider's swing then stays within 8% of tt at the crossings and the 5 GHz divider's within 13%, except at ss and 125 C (23% low), where its latches run out of speed. At ss the unit current is 17.1 uA against 24.0 uA on the beta multiplier, and the present gate's shortest 5 GHz pulse there falls to 65.1%, so the rework waits for a gate that is fast enough at that current.
+     - review:M4 and crossing:enable_ss_cold on the pending list. Design runs outside this revision: the bias, div2_cml and cml2cmos benches at the crossings through bench/crossings.py, and the enable bench at ss, ff and ss -40 C.
    * - M5
      - Each output path draws 7.3 mA, the 5 GHz output is 273 mV a side, the 5 GHz gate's shortest pulse is 89.2% at ff, and the 5 GHz duty spreads 48.3 to 52.5% over 15 mismatch samples with 5 more unsettled. The HBT divider's coupled output is 0.15 V a side with 9 mV/ps edges and settles in about 20 ns.
      - serious
-     - Not in this revision. Branch wip/output holds a stronger HBT divider output (2 mA into 530 ohm from vdd_osc, 390 fF with 2 kohm to vcm: 0.32 to 0.37 V a side, settled by 3 ns) and a lean gate (CMOS capture latch, retime latch, master-slave flip-flop and AND, 3.27 mA a path with the buffer). On the beta multiplier's bias it meets enable_pulse_5g and enable_pulse_2g5 at tt, ss and ff (93.5% and 95.8% at ss) and reads 31.29 mW at tt, and the duty spreads 47.73 to 52.46% over 20 settled samples. Its clean-clone sign-off run failed only at the ff check run, whose operating point warned of a singular matrix at the gate's coupled clock node.
-     - review:M5, duty_cycle_mismatch and enable_pulse_5g on the pending list.
+     - Not in this revision. A stronger HBT divider output (2.2 mA into 530 ohm from vdd_osc, 390 fF with 2 kohm to vcm) was drawn and passes its own sign-off (DRC, LVS, divider_duty at every corner). Extracted, it gives 0.34 V a side with 23.8 mV/ps edges at tt, 0.26 V with 16 mV/ps at ss and 0.39 V with 31 mV/ps at ff, settled within 3 ns. A lean gate (front and retime latches ahead of a CML master-slave flip-flop and AND, 3.0 mA an output with the buffer) met both enable rows at tt, ff and ss -40 C, but on the constant-swing bias and these dividers it gave 50.9% and 11.8% at ss, where its latch tails sit at 0.1 to 0.2 V and each latch needs 50 to 60 ps to track. It was not kept, and with the present gates the stronger divider takes the macro to 40.54 mW at tt.
+     - review:M5, duty_cycle_mismatch and enable_pulse_5g on the pending list. Design runs outside this revision: signoff/div2_hbt.toml on the redrawn divider, the enable bench at tt, ss, ff and both crossings, and one check run at tt for the power.
    * - M6
      - CI took 400.8 CPU-minutes and 97 minutes of wall time on 8 cores, against 120 minutes a run on a machine that may have 2 cores.
      - blocking
@@ -261,7 +261,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - The codes-held drift case runs at tt only, since at ss and -40 C its divider-delay deck fails its operating point (review:C1).
      - moderate
      - The divider-delay deck shunts every node with 1 Tohm and now converges there (its delay at tt moves by under 0.001 ps). make drift runs the case at another process corner.
-     - The drift bench at ff (make drift's command, run outside CI) meets every drift row (3.27 to 4.20 MHz, 57.3 deg, 0.507 to 0.696 V). At ss the converter's clk125 runs irregular until 10.6 ns of the -40 C deck and the case gives no figure, which review:C1 on the pending list keeps open.
+     - The drift bench at ff (make drift's command, run outside CI) meets every drift row (3.27 to 4.20 MHz, 57.3 deg, 0.507 to 0.696 V). At ss the model's edge deck fails its own width check by 22.0 ps, because its fdiv stand-in has a slower edge than the counter (109 against 67 ps at ss and -40 C). With the counter's own output inverter in the deck and the reworked bias and dividers of M4 and M5, the ss case met every row (3.07 to 4.66 MHz, 59.6 deg, 0.540 to 0.690 V), outside this revision. review:C1 on the pending list keeps it open.
    * - M8
      - The oscillator stopping after lock is seen within 45 ns, but the automatic restart calibrates on counts with no edge, ends in cal_fail and never relocks when the oscillator returns.
      - serious
@@ -290,5 +290,5 @@ The project was read again after the logic, the fitted model and the drawn HBT d
    * - N5
      - A stronger HBT divide-by-2 output stage drives about 66 fF a side, so edges twice as fast need 1.2 to 2.4 mA more, and the power table lacked it: 33 to 36 mW at tt against the 32 mW aim.
      - moderate
-     - Not in this revision. The stronger stage of branch wip/output draws 4.13 mA from vdd_osc at tt against 2.69 mA before, and with the lean gates the check run reads 31.29 mW at tt (41.7 mW with the present gates).
+     - Not in this revision. The stronger stage draws 4.13 mA from vdd_osc at tt (extracted) against 2.69 mA before, and with the present gates the check run at tt reads 40.54 mW, over the power row. The margin must come from the output gates, and the lean gate that would give it missed the enable rows at ss (M5).
      - review:M5 on the pending list.

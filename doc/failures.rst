@@ -126,3 +126,17 @@ Benches
 - The dividers' delay behind the tank shrinks by 17 ps at tt and 23 ps at ss after the start, with a time constant of 3 to 4 ns, mostly in the CML-to-CMOS converter and the bias of the second CML divider's clock inputs. Initial conditions on the converter's inputs did not move it. A check run enabled one reference edge earlier, near 45 ns in all, passed the fdiv-period check with twice its margin at ss, but there the delay could still change by just over 1 ps in the last fdiv period before the enable. The run now checks that this delay changes by under 1 ps over that period, and enables between reference edges 7 and 8, about 60 ns in all.
 - make loop in a new clone stopped at once, because the extracted divider it simulates is built by make layout-extract, and with the extraction built the whole deck ran its fixed 0.8 us and exited 1 on 2.70 ps of transient left against the bench's 2 ps. make loop now builds the extraction first and runs the whole deck as the settling run does, read every 32 cycles from where the model has settled until it has settled and locked, with a progress line at each reading. Its first run that way wrote no windows register, so the lock detector kept the reset windows of 256 cycles and needed 3.3 us of steady phase, longer than the run's longest 1.84 us. The whole deck now writes the windows as the settling run does (lock windows of 64 cycles) and starts the PFD one clk_ctrl edge later.
 - KLU first looked a fifth faster than Sparse on the oscillator deck, from runs on a loaded machine. One after the other on a quiet machine the two took the same time (10.8 against 10.9 s and 10.3 against 10.0 s), and KLU stays only on the check deck, where it ran 5.2 against 6.3 CPU-minutes with every figure equal. CPU times are compared from runs made side by side or on a quiet machine.
+
+Constant-swing bias and output rework
+-------------------------------------
+
+This rework answers review findings M4 and M5 and is not in this revision. Its notes are kept because the next attempt starts from them.
+
+- With every CML stage current a copy of the beta multiplier, the bias reference's I R spread from 0.28 to 0.62 V over the crossings. The stage currents were taken from vdd/2 forced across a 30 kohm rppd, which holds the reference to 1.5% plus the supply. The vcm sink first took a 5:4 copy of that current and put 0.25 V of error on vcm, so it became a 1:1 copy.
+- On that bias the 5 GHz divider's output fell to 325 mV a side at ss and 125 C, because div2_cml's clock devices were its tails and their current followed the coupled clock, not ibias. Mirrored tails under the clock pairs first sat 0.1 V above vss, where an L = 0.5 um mirror lost 8% of its ratio, and with them the second divider stopped dividing at ff, 125 C and 0.95 supply, since its hold pairs' gain fell below one. The mirror went to L = 1 um with a replica of the clock device at its reference, and the hold pairs were widened. The 5 GHz divider is still 23% under its tt swing at ss and 125 C, where its latches run out of speed.
+- The cml2cmos bench at ff found its operating point only by source stepping, because the counter's dynamic nodes float at DC while its clock is high. A 1 Tohm shunt from every node to ground in the bench defines them.
+- The redrawn HBT divider output failed DRC on 0.4 um load wires at 0.42 um pads (M4.b) and on the enclosure of TopVia1 in the coupling capacitors' tabs (TV1.d), and its extracted edges were a quarter slower than the schematic's, because each latch's two outputs ran 40 um as Metal3 tracks 0.38 um apart (5.8 fF between them). Wider wires, larger via boxes and tracks 1.6 um apart fixed the DRC and cut the coupling to 2.8 fF. The output tail, sized as 2 mA, runs 2.2 mA, since its sinks sit at 0.7 V against the unit reference's 0.45 V.
+- A lean gate whose retime latch compared en against a divider tap kept tracking after the clock edge (52% at 5 GHz), and with 200 to 240 uA latches a late capture left the flip-flop undecided into the next high phase (37 to 48 ps pulses). An inverter in the cell, a front latch and faster master and slave latches gave 95.1% at tt, but at ss, 125 C and 1.14 V the latch tails sit at 0.1 to 0.2 V and the gate gave 50.9% and 11.8%. A DC-coupled clock preamplifier and wider clock pairs behind larger coupling capacitors were tried and made tt or the first divider's swing worse.
+- With the stronger divider output and the present gates the check run at tt read 40.54 mW, so the divider output cannot go in before a leaner gate does.
+- In that check run at tt KLU reported a singular matrix at an HBT's internal collector during dynamic gmin stepping, and the bench's run check failed. Sparse reaches the same operating point without the warning, so the rework runs the check deck on Sparse.
+- The model's edge deck drove fdiv through a kit inv_2, whose 10-90% edge at ss and -40 C is 109 ps against 67 ps from div4_tspc at the same point. The slower clock lengthened the PFD's dn path by about 15 ps, and the deck's own width check failed by 22.0 ps, so the drift case gave no figure at ss. With a copy of the counter's 6/3 um output inverter (71 and 74 ps) the check reads 2.9 ps. On the old divider output the -40 C divider-delay deck then varied by 10.9 ps from 9 ns on, because that coupling settles in about 20 ns.
