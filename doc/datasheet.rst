@@ -616,7 +616,7 @@ Known shortfalls
 - Over 20 mismatch samples at tt the 5 GHz duty spreads from 48.3 to 52.5%, with one sample out of 48 to 52%, and five samples do not settle within the bench's window.
 - The 5 GHz output is 273 mV a side at tt, against about 0.4 V for a fully switched buffer.
 - The settling run's behavioural oscillator is fitted 60 mV either side of the locked vctrl, and the transient from a 390 ps start reaches about 100 mV below it.
-- Band and pump code are checked with the codes held over temperature at tt in the sign-off run and at ff by make drift. The ss case gives no figure yet, because the model's edge deck fails its own check of the PFD's pulse widths there by 22.0 ps (review:C1). At tt the 300 MHz start at -40 C sits almost midway between bands 9 and 10 (42.8 MHz above and 40.8 MHz below 9.6 GHz at vmid), and the fit must place band 10 about 1.3 MHz nearer for the logic to keep it. The refitted model places it 1.78 MHz nearer, so drift_bandwidth_low rests on about 0.5 MHz of fit accuracy. With band 9 the codes held to 125 C give 2.80 MHz.
+- Band and pump code are checked with the codes held over temperature at tt in the sign-off run and at ff by make drift. The ss case gives no figure yet, because on the present bias the converter's clk125 in the -40 C divider-delay deck runs irregular until 10.6 ns, and the model's edge deck fails its own check of the PFD's pulse widths there by 22.0 ps (review:C1). At tt the 300 MHz start at -40 C sits almost midway between bands 9 and 10 (42.8 MHz above and 40.8 MHz below 9.6 GHz at vmid), and the fit must place band 10 about 1.3 MHz nearer for the logic to keep it. The refitted model places it 1.78 MHz nearer, so drift_bandwidth_low rests on about 0.5 MHz of fit accuracy. With band 9 the codes held to 125 C give 2.80 MHz.
 - The oscillator stopping after the PFD is enabled and before the lock flag is not detected. The start then waits in lock detection with the outputs off and busy set.
 - A reference gap shorter than about 6 ns during a start is seen neither by the watchdog nor by the counter's check and can move a count by up to 8 counts. Repeated reference gaps restart a start without bound, so a reference that keeps stopping is never reported as osc_fail or cal_fail.
 - The oscillator checks' bounds (1/64 to 1/16 of the count for the first search step) come from the three fits at vmid and have not been checked at the crossings of temperature and supply.

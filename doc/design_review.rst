@@ -261,7 +261,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - The codes-held drift case runs at tt only, since at ss and -40 C its divider-delay deck fails its operating point (review:C1).
      - moderate
      - The divider-delay deck shunts every node with 1 Tohm and now converges there (its delay at tt moves by under 0.001 ps). make drift runs the case at another process corner.
-     - The drift bench at ff (make drift's command, run outside CI) meets every drift row (3.27 to 4.20 MHz, 57.3 deg, 0.507 to 0.696 V). At ss the model's edge deck fails its own width check by 22.0 ps, because its fdiv stand-in has a slower edge than the counter (109 against 67 ps at ss and -40 C). With the counter's own output inverter in the deck and the reworked bias and dividers of M4 and M5, the ss case met every row (3.07 to 4.66 MHz, 59.6 deg, 0.540 to 0.690 V), outside this revision. review:C1 on the pending list keeps it open.
+     - The drift bench at ff (make drift's command, run outside CI) meets every drift row (3.27 to 4.20 MHz, 57.3 deg, 0.507 to 0.696 V). At ss the case gives no figure. On the present bias the -40 C divider-delay deck's clk125 runs irregular until 10.6 ns, and the model's edge deck fails its own width check by 22.0 ps, because its fdiv stand-in has a slower edge than the counter (109 against 67 ps at ss and -40 C). With the counter's own output inverter in the deck and the reworked bias and dividers of M4 and M5, the ss case met every row (3.07 to 4.66 MHz, 59.6 deg, 0.540 to 0.690 V), outside this revision. review:C1 on the pending list keeps it open.
    * - M8
      - The oscillator stopping after lock is seen within 45 ns, but the automatic restart calibrates on counts with no edge, ends in cal_fail and never relocks when the oscillator returns.
      - serious
