@@ -245,7 +245,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
    * - M4
      - Every CML and HBT stage current is a plain copy of the beta multiplier: 12.9 uA at ss and -40 C, 20.2 uA at tt, 34.0 uA at ff and 125 C. At ss and cold the divider outputs fall to about 0.09 V a side and the enable bench's shortest pulses to 59% and 44%, and at ff and hot every stage burns 1.7 times its tt current.
      - serious
-     - Not in this revision. A bias that forces half of vdd across a 30 kohm rppd through an OTA, with PMOS copies for the eight stages and vcm, holds its own I R replica within -5.6 to +6.6% of tt at the crossings. The clocked tails of div2_cml followed the coupled clock rather than the bias, so each latch got a tail mirrored from ibias under its clock pair. The 2.5 GHz divider's swing then stays within 8% of tt at the crossings and the 5 GHz divider's within 13%, except at ss and 125 C (23% low), where its latches run out of speed. At ss the unit current is 17.1 uA against 24.0 uA on the beta multiplier, and the present gate's shortest 5 GHz pulse there falls to 65.1%, so the rework waits for a gate that is fast enough at that current.
+     - Not in this revision. A bias that forces half of vdd across a 30 kohm rppd through an OTA, with PMOS copies for the eight stages and vcm, holds its own I R replica within -6.0 to +6.6% of tt over the corners and crossings. The clocked tails of div2_cml followed the coupled clock rather than the bias, so each latch got a tail mirrored from ibias under its clock pair. The 2.5 GHz divider's swing then stays within 8% of tt at the crossings and the 5 GHz divider's within 13%, except at ss and 125 C (23% low), where its latches run out of speed. At ss the unit current is 17.1 uA against 24.0 uA on the beta multiplier, and the present gate's shortest 5 GHz pulse there falls to 65.1%, so the rework waits for a gate that is fast enough at that current.
      - review:M4 and crossing:enable_ss_cold on the pending list. Design runs outside this revision: the bias, div2_cml and cml2cmos benches at the crossings through bench/crossings.py, and the enable bench at ss, ff and ss -40 C.
    * - M5
      - Each output path draws 7.3 mA, the 5 GHz output is 273 mV a side, the 5 GHz gate's shortest pulse is 89.2% at ff, and the 5 GHz duty spreads 48.3 to 52.5% over 15 mismatch samples with 5 more unsettled. The HBT divider's coupled output is 0.15 V a side with 9 mV/ps edges and settles in about 20 ns.

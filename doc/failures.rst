@@ -138,5 +138,5 @@ This rework answers review findings M4 and M5 and is not in this revision. Its n
 - The redrawn HBT divider output failed DRC on 0.4 um load wires at 0.42 um pads (M4.b) and on the enclosure of TopVia1 in the coupling capacitors' tabs (TV1.d), and its extracted edges were a quarter slower than the schematic's, because each latch's two outputs ran 40 um as Metal3 tracks 0.38 um apart (5.8 fF between them). Wider wires, larger via boxes and tracks 1.6 um apart fixed the DRC and cut the coupling to 2.8 fF. The output tail, sized as 2 mA, runs 2.2 mA, since its sinks sit at 0.7 V against the unit reference's 0.45 V.
 - A lean gate whose retime latch compared en against a divider tap kept tracking after the clock edge (52% at 5 GHz), and with 200 to 240 uA latches a late capture left the flip-flop undecided into the next high phase (37 to 48 ps pulses). An inverter in the cell, a front latch and faster master and slave latches gave 95.1% at tt, but at ss, 125 C and 1.14 V the latch tails sit at 0.1 to 0.2 V and the gate gave 50.9% and 11.8%. A DC-coupled clock preamplifier and wider clock pairs behind larger coupling capacitors were tried and made tt or the first divider's swing worse.
 - With the stronger divider output and the present gates the check run at tt read 40.54 mW, so the divider output cannot go in before a leaner gate does.
-- In that check run at tt KLU reported a singular matrix at an HBT's internal collector during dynamic gmin stepping, and the bench's run check failed. Sparse reaches the same operating point without the warning, so the rework runs the check deck on Sparse.
+- In that check run at tt KLU reported a singular matrix at an HBT's internal collector during dynamic gmin stepping, and the bench's run check failed. An operating point of the same deck on Sparse gave no warning (the operating point alone, not the whole check run), so the rework runs the check deck on Sparse.
 - The model's edge deck drove fdiv through a kit inv_2, whose 10-90% edge at ss and -40 C is 109 ps against 67 ps from div4_tspc at the same point. The slower clock lengthened the PFD's dn path by about 15 ps, and the deck's own width check failed by 22.0 ps, so the drift case gave no figure at ss. With a copy of the counter's 6/3 um output inverter (71 and 74 ps) the check reads 2.9 ps. On the old divider output the -40 C divider-delay deck then varied by 10.9 ps from 9 ns on, because that coupling settles in about 20 ns.
