@@ -69,7 +69,8 @@ model: netlists
 drift: netlists layout-extract
 	signoff sim signoff/metlc.toml drift --corner $(CORNER) --out build/drift/$(CORNER)
 
-# each block bench once at ss -40 C, ff 125 C at 0.95 supply and tt with both passive extremes
+# each block bench once at ss -40 C, ff 125 C at 0.95 supply and tt with both passive extremes, and
+# the divider chain on the core's own bias at every crossing of process, temperature and both supplies
 # (KEEP=1 reads back the runs that finished earlier)
 .PHONY: crossings
 crossings: netlists

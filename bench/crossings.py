@@ -20,6 +20,18 @@ LOW_SUPPLY = 0.95
 # are corners of a scratch configuration that includes the project's own.
 PASSIVE_CORNERS = {"tt_passive_wcs": "wcs", "tt_passive_bcs": "bcs"}
 
+# The divider chain on the core's own bias runs at every crossing of process, temperature
+# and both supplies. Its bench and row live in the scratch configuration alone, because
+# the run takes about 10 CPU-minutes a point.
+CHAIN = "chain"
+CHAIN_CELLS = ["refbuf", "pfd", "cp", "lpf", "v2i", "bias", "vco", "div2_hbt", "div2_cml", "cml2cmos",
+               "div4_tspc", "outgate", "outbuf"]
+CHAIN_ROW = {"name": "chain_count", "figure": "chain.count_errors", "max": 0,
+             "about": "fdiv periods from 60 to 100 ns that do not hold 32 oscillator cycles, PFD held off"}
+CHAIN_PROCESSES = ["tt", "ss", "ff"]
+CHAIN_TEMPERATURES = [-40, 125]
+CHAIN_SUPPLIES = [0.95, 1.05]
+
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]*): (?P<figures>.*)$")
 ROW = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[^:]+): (?P<detail>.*)$")
 MORE = re.compile(r" and (\d+) more$")
@@ -57,10 +69,42 @@ def crossings(limits):
     return result
 
 
-def scratch_config(limits):
-    """A configuration that adds the typical corner with both passives at one extreme."""
+def chain_crossings(limits):
+    """Crossing name to (corner, --at settings) for the chain bench."""
     tt = typical(limits)
-    text = f'include = "{CONFIG}"\n'
+    nominal = {"vdd": tt["vdd"], **tt.get("params", {})}
+    if "vdd_osc" not in nominal:
+        raise CrossingError("the tt corner sets no vdd_osc")
+    result = {}
+    for process in CHAIN_PROCESSES:
+        for temp in CHAIN_TEMPERATURES:
+            for low in CHAIN_SUPPLIES:
+                for high in CHAIN_SUPPLIES:
+                    name = f"{process}_t{temp}_vdd{low}_osc{high}"
+                    at = {"temp": temp, "vdd": round(low * nominal["vdd"], 4),
+                          "vdd_osc": round(high * nominal["vdd_osc"], 4)}
+                    result[name] = (process, at)
+    return result
+
+
+def scratch_config(limits):
+    """A configuration that adds the typical corner with both passives at one extreme, and the chain bench with its row."""
+    tt = typical(limits)
+    cells = ", ".join(f'"{cell}"' for cell in CHAIN_CELLS)
+    text = f'''include = "{CONFIG}"
+
+[[bench]]
+name = "{CHAIN}"
+command = "python3 bench/chain.py"
+cell = [{cells}]
+minutes = 60
+
+[[spec]]
+name = "{CHAIN_ROW['name']}"
+figure = "{CHAIN_ROW['figure']}"
+max = {CHAIN_ROW['max']}
+about = "{CHAIN_ROW['about']}"
+'''
     for name, extreme in PASSIVE_CORNERS.items():
         params = ", ".join(f"{key} = {value}" for key, value in tt.get("params", {}).items())
         text += f"""
@@ -77,13 +121,15 @@ params = {{{params}}}
 
 
 def benches(config):
-    """Every deck bench of the configuration, then the oscillator's command bench, with its deck or None."""
+    """Every deck bench of the configuration, then the oscillator's and the chain's command benches, with its deck or None."""
     found = {entry["name"]: entry.get("deck") for entry in config.get("bench", [])}
     missing = [name for name in COMMAND_BENCHES if name not in found]
     if missing:
         raise CrossingError(f"{CONFIG} has no bench " + ", ".join(missing))
     names = [name for name, deck in found.items() if deck] + COMMAND_BENCHES
-    return {name: found[name] for name in names}
+    result = {name: found[name] for name in names}
+    result[CHAIN] = None
+    return result
 
 
 def settings(at, deck_text):
@@ -98,7 +144,7 @@ def settings(at, deck_text):
 
 
 def rows_of(config, limits, bench):
-    rows = config.get("spec", []) + limits.get("spec", [])
+    rows = config.get("spec", []) + limits.get("spec", []) + [CHAIN_ROW]
     return [row["name"] for row in rows if row.get("figure", "").split(".")[0] == bench and not row.get("samples")]
 
 
@@ -215,7 +261,8 @@ def summary(results, counts, related):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="signoff runs at once, each one ngspice run at a time")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="signoff runs at once, each one ngspice run at a time (default: the cores found)")
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--crossing", action="append", help="only these crossings")
     parser.add_argument("--keep", action="store_true", help="read back runs that finished earlier")
@@ -223,15 +270,16 @@ def main():
     args = parser.parse_args()
 
     config, limits = load(CONFIG), load(LIMITS)
-    points = crossings(limits)
+    points, chain_points = crossings(limits), chain_crossings(limits)
     decks = benches(config)
     names = list(decks)
-    for chosen, known in ((args.bench, names), (args.crossing, list(points))):
+    for chosen, known in ((args.bench, names), (args.crossing, list(points) + list(chain_points))):
         unknown = [name for name in chosen or [] if name not in known]
         if unknown:
             raise CrossingError("unknown " + ", ".join(unknown) + "; there are " + ", ".join(known))
     names = [name for name in names if name in (args.bench or names)]
     chosen = [name for name in points if name in (args.crossing or points)]
+    chain_chosen = [name for name in chain_points if name in (args.crossing or chain_points)]
 
     # rewrite the scratch configuration only when it changes, since another invocation may be reading it
     os.makedirs(FOLDER, exist_ok=True)
@@ -244,13 +292,15 @@ def main():
         with open(config_path, "w") as handle:
             handle.write(text)
 
-    # oscillator first: it is the longest and sets the finish
-    jobs = [(bench, crossing) for bench in sorted(names, key=lambda name: name not in COMMAND_BENCHES) for crossing in chosen]
+    # chain and oscillator first: they are the longest and set the finish
+    jobs = [(CHAIN, crossing) for crossing in chain_chosen if CHAIN in names]
+    jobs += [(bench, crossing) for bench in sorted(names, key=lambda name: name not in COMMAND_BENCHES)
+             if bench != CHAIN for crossing in chosen]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {}
         for bench, crossing in jobs:
-            corner, at = points[crossing]
+            corner, at = (chain_points if bench == CHAIN else points)[crossing]
             text = None
             if decks[bench]:
                 with open(decks[bench]) as handle:

@@ -147,22 +147,22 @@ C {devices/lab_pin.sym} 20 1400 0 1 {name=l92 lab=vdd}
 T {4 x M3: 20 uA} -40 1315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 1400 0 0 {name=M19 w=40u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 1430 0 1 {name=l93 lab=ib_div5}
-C {devices/lab_pin.sym} 430 1400 0 0 {name=l94 lab=pbias}
+C {devices/lab_pin.sym} 430 1400 0 0 {name=l94 lab=div_gate}
 C {devices/lab_pin.sym} 470 1370 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 470 1400 0 1 {name=l96 lab=vdd}
-T {4 x M3: 20 uA} 410 1315 0 0 0.2 0.2 {}
+T {as M36: 23 uA} 410 1315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=M20 w=40u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l97 lab=ib_div25}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l98 lab=pbias}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l98 lab=div_gate}
 C {devices/lab_pin.sym} 920 1370 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 920 1400 0 1 {name=l100 lab=vdd}
-T {4 x M3: 20 uA} 860 1315 0 0 0.2 0.2 {}
+T {as M36: 23 uA} 860 1315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1400 0 0 {name=M21 w=40u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 1430 0 1 {name=l101 lab=ib_c2c}
-C {devices/lab_pin.sym} 1330 1400 0 0 {name=l102 lab=pbias}
+C {devices/lab_pin.sym} 1330 1400 0 0 {name=l102 lab=div_gate}
 C {devices/lab_pin.sym} 1370 1370 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 1370 1400 0 1 {name=l104 lab=vdd}
-T {4 x M3: 20 uA} 1310 1315 0 0 0.2 0.2 {}
+T {as M36: 23 uA} 1310 1315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=M22 w=40u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1430 0 1 {name=l105 lab=ib_gate5}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l106 lab=pbias}
@@ -230,3 +230,62 @@ T {2 pF} 860 2215 0 0 0.2 0.2 {}
 T {The varactors move the charge on vbias_var with the swing, and the frequency moves about 6 GHz/V with vbias_var,} -50 2450 0 0 0.2 0.2 {}
 T {so the node is held by the replica's 0.7 kohm (about 2 ns with C3 and the varactor gates) and not filtered by a high-value resistor.} -50 2480 0 0 0.2 0.2 {}
 T {The replica's current comes from R6 and not from a mirror of the beta multiplier, whose flicker noise would reach vbias_var.} -50 2510 0 0 0.2 0.2 {}
+T {CONSTANT-SWING DIVIDER BIAS} -50 2650 0 0 0.3 0.3 {}
+T {The CML dividers' currents are vref across R9, an rppd like their loads, so each divider's swing holds over process and temperature.} -50 2700 0 0 0.2 0.2 {}
+T {A copy of the beta multiplier falls to 63 percent of its tt current at ss, -40 C and 1.14 V, where the second divider stops dividing.} -50 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2900 0 0 {name=R7 w=0.5e-6 l=120e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 0 2870 0 1 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 0 2930 0 1 {name=l156 lab=vref}
+T {62 kohm} -40 2815 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3100 0 0 {name=R8 w=0.5e-6 l=140e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 0 3070 0 1 {name=l157 lab=vref}
+C {devices/lab_pin.sym} 0 3130 0 1 {name=l158 lab=vss}
+T {72 kohm: vref 0.54 of vdd, 0.65 V} -40 3015 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 3000 0 0 {name=C4 w=26e-6 l=26e-6 m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 450 2970 0 1 {name=l159 lab=vref}
+C {devices/lab_pin.sym} 450 3030 0 1 {name=l160 lab=vss}
+T {1 pF} 410 2915 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3100 0 0 {name=M31 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 3070 0 1 {name=l161 lab=ota_tail}
+C {devices/lab_pin.sym} 880 3100 0 0 {name=l162 lab=nbias}
+C {devices/lab_pin.sym} 920 3130 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 920 3100 0 1 {name=l164 lab=vss}
+T {half of M1: 5 uA tail} 860 3015 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2900 0 0 {name=M32 w=10u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1370 2870 0 1 {name=l165 lab=div_gate}
+C {devices/lab_pin.sym} 1330 2900 0 0 {name=l166 lab=vref}
+C {devices/lab_pin.sym} 1370 2930 0 1 {name=l167 lab=ota_tail}
+C {devices/lab_pin.sym} 1370 2900 0 1 {name=l168 lab=vss}
+T {wide, near weak inversion: the tail keeps 0.28 V at ss, -40 C, 1.14 V} 1310 2815 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2900 0 0 {name=M33 w=10u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2870 0 1 {name=l169 lab=ota_mirror}
+C {devices/lab_pin.sym} 1780 2900 0 0 {name=l170 lab=rset}
+C {devices/lab_pin.sym} 1820 2930 0 1 {name=l171 lab=ota_tail}
+C {devices/lab_pin.sym} 1820 2900 0 1 {name=l172 lab=vss}
+T {matches M32} 1760 2815 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 2900 0 0 {name=M34 w=5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2270 2930 0 1 {name=l173 lab=ota_mirror}
+C {devices/lab_pin.sym} 2230 2900 0 0 {name=l174 lab=ota_mirror}
+C {devices/lab_pin.sym} 2270 2870 0 1 {name=l175 lab=vdd}
+C {devices/lab_pin.sym} 2270 2900 0 1 {name=l176 lab=vdd}
+T {W/L as M36 at its current share: Vsg near M36's, so M35's Vds matches} 2210 2815 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2900 0 0 {name=M35 w=5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2930 0 1 {name=l177 lab=div_gate}
+C {devices/lab_pin.sym} 2680 2900 0 0 {name=l178 lab=ota_mirror}
+C {devices/lab_pin.sym} 2720 2870 0 1 {name=l179 lab=vdd}
+C {devices/lab_pin.sym} 2720 2900 0 1 {name=l180 lab=vdd}
+T {matches M34} 2660 2815 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3400 0 0 {name=M36 w=40u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 3430 0 1 {name=l181 lab=rset}
+C {devices/lab_pin.sym} 880 3400 0 0 {name=l182 lab=div_gate}
+C {devices/lab_pin.sym} 920 3370 0 1 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} 920 3400 0 1 {name=l184 lab=vdd}
+T {as M19 to M21} 860 3315 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1350 3400 0 0 {name=R9 w=1e-6 l=109e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 1350 3370 0 1 {name=l185 lab=rset}
+C {devices/lab_pin.sym} 1350 3430 0 1 {name=l186 lab=vss}
+T {28 kohm: 23 uA at 0.65 V} 1310 3315 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 3400 0 0 {name=C5 w=26e-6 l=26e-6 m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 1800 3370 0 1 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 1800 3430 0 1 {name=l188 lab=div_gate}
+T {1 pF to vdd: the loop's dominant pole, and Vsg holds through supply steps} 1760 3315 0 0 0.2 0.2 {}

@@ -12,6 +12,8 @@ The oscillator is a cross-coupled npn13G2 pair on a 0.6 nH coil (Q 11 at 10 GHz,
 
 The divider chain is an HBT CML divide-by-2 at 10 GHz with AC-coupled outputs into the 1.2 V domain, two sg13_lv CML divide-by-2 stages, a CML-to-CMOS converter and a TSPC divide-by-4 whose Gray state is brought out for the logic's frequency counter. Each output has a retiming CML gate, so enable and disable pass whole pulses, and a CML buffer into the sampler.
 
+The two CML dividers and the converter take their bias from a constant-swing reference in the bias cell. An OTA forces vref, 0.54 of vdd, across a 28 kohm rppd, and PMOS copies of that current (23.1 uA at tt, 19.6 uA at ss, 27.3 uA at ff, bias bench at each corner) feed each cell. The dividers' loads are rppd too, so their swing holds over process and temperature and follows vdd. The HBT divider, the output gates and the buffers still take copies of the beta multiplier (review:M4 on the pending list).
+
 Pins
 ----
 
@@ -267,9 +269,9 @@ Band and pump code are held once calibrated. The drift bench calibrates the mode
      - 0.451 to 0.698 V
      - drift_window_low and high, 0.35 to 0.80 V
 
-The sign-off run holds the drift rows at tt. `make drift CORNER=ff` runs the same case on the ff process. Its command (`signoff sim signoff/metlc.toml drift --corner ff`, run outside CI on this revision's circuits) meets every drift row: 3.27 to 4.20 MHz, at least 57.3 deg, and vctrl from 0.507 to 0.696 V. The ss figures below come from the same command at ss. At ss the divider-delay deck at -40 C needed a 1 Tohm shunt on every node to reach its operating point, and it now runs, but the converter's clk125 runs irregular until 10.6 ns, so the delay read from 9 ns varies by 409.8 ps and the ss case gives no figure (review:C1 on the pending list).
+The sign-off run holds the drift rows at tt. `make drift CORNER=ff` runs the same case on the ff process. Its command (`signoff sim signoff/metlc.toml drift --corner ff`, run outside CI on this revision's circuits) meets every drift row: 3.27 to 4.20 MHz, at least 57.3 deg, and vctrl from 0.507 to 0.696 V. At ss the divider-delay deck at -40 C needed a 1 Tohm shunt on every node to reach its operating point. On the constant-swing divider bias its clk125 is regular from its first period and every fdiv period holds 32 cycles, but the model's edge deck then fails its own check of the PFD's pulse widths by 22.0 ps, so the ss case gives no figure (review:C1 on the pending list).
 
-The logic bench's count_error case misses the plan's expectation of 8% around 3.8 MHz when a calibration count is forced by two counts with the refitted ss model (3.44 and 4.51 MHz) and ff model (4.34 MHz), run by make model. With the tt fit it stays within 8%. It is on the pending list as a listed miss.
+The logic bench's count_error case misses the plan's expectation of 8% around 3.8 MHz when a calibration count is forced by two counts with the refitted ss model (4.51 MHz) and ff model (3.44 and 4.34 MHz), run by make model. With the tt fit it stays within 8%. It is on the pending list as a listed miss.
 
 Closed loop
 -----------
@@ -502,7 +504,57 @@ At ff the 5 GHz gate's slave settles with about 45 ps and runs into the next hig
 Crossings
 ---------
 
-`make crossings` runs each block's bench once at ss and -40 C, at ff and 125 C with both supplies at 0.95 of nominal, and at tt with the passives at wcs and at bcs (bench/crossings.py, 48 runs, about 84 CPU-min, outside CI). Every block works at every crossing, and every row that its bench feeds holds, except the output gate's shortest pulse. The table is the run of the circuits before the output gate and buffer were reworked and before the divider was drawn. The reworked gate's block bench gives 81.6% at ss and -40 C and 84.0% at ff, 125 C and 1.14 V, and the enable bench at ss and -40 C gives 59.4% (5 GHz) and 44.0% (2.5 GHz), where the bias falls to about 60% of its tt current. That case is listed as crossing:enable_ss_cold.
+`make crossings` runs each block's bench once at ss and -40 C, at ff and 125 C with both supplies at 0.95 of nominal, and at tt with the passives at wcs and at bcs. It also runs the chain bench at the 24 crossings of tt, ss and ff transistors with -40 and 125 C and each supply at 0.95 or 1.05 of nominal (bench/crossings.py, 72 runs, about 355 CPU-min, outside CI).
+
+The block benches feed each block an ideal bias current and a clean input, so the chain bench checks the dividers together. It runs pll_core on transistors with its own bias block, band 5 and vctrl held at 0.60 V through the filter with the PFD off, the codes through kit buffers, both outputs enabled into the sampler loads, fdiv and q[1:0] loaded as in the macro, and both supplies through 0.1 ohm. It counts the oscillator cycles in every fdiv period from 60 to 100 ns, and its row chain_count allows no period that does not hold 32. The table is from `bench/crossings.py --bench chain` on this revision (schematics, with the extracted HBT divider). Each line covers the four supply pairs, and every fdiv period holds 32 cycles at every crossing. At -40 C, 1.14 V and 2.375 V the tank was also set below and above the oscillator's span, band 9 and band 4 at ss (9.582 and 10.093 GHz) and band 10 and band 4 at tt (9.584 and 10.123 GHz), and every period holds 32 there too (`bench/chain.py --band N` through signoff sim, design runs outside the script).
+
+.. list-table::
+   :header-rows: 1
+
+   * - transistors, temperature
+     - tank
+     - HBT divider out, differential peak
+     - first CML divider out
+     - second CML divider out
+     - fdiv periods, cycles each
+   * - tt, -40 C
+     - 10.000 to 10.031 GHz
+     - 0.261 to 0.308 V
+     - 0.337 to 0.438 V
+     - 0.537 to 0.677 V
+     - 45, 32
+   * - tt, 125 C
+     - 10.010 to 10.048 GHz
+     - 0.484 to 0.536 V
+     - 0.396 to 0.516 V
+     - 0.484 to 0.630 V
+     - 45, 32
+   * - ss, -40 C
+     - 9.957 to 9.990 GHz
+     - 0.224 to 0.270 V
+     - 0.313 to 0.409 V
+     - 0.536 to 0.678 V
+     - 46, 32
+   * - ss, 125 C
+     - 9.963 to 10.002 GHz
+     - 0.418 to 0.470 V
+     - 0.343 to 0.461 V
+     - 0.466 to 0.613 V
+     - 45, 32
+   * - ff, -40 C
+     - 10.038 to 10.067 GHz
+     - 0.297 to 0.345 V
+     - 0.370 to 0.471 V
+     - 0.548 to 0.685 V
+     - 48, 32
+   * - ff, 125 C
+     - 10.050 to 10.087 GHz
+     - 0.548 to 0.597 V
+     - 0.446 to 0.559 V
+     - 0.503 to 0.643 V
+     - 48, 32
+
+Each block bench works at every crossing, and every row that its bench feeds holds, except the output gate's shortest pulse. The table below is the run of the circuits before the output gate and buffer were reworked and before the divider was drawn. The reworked gate's block bench gives 81.6% at ss and -40 C and 84.0% at ff, 125 C and 1.14 V. The enable bench at ss and -40 C gives 61.0% (5 GHz) and 93.6% (2.5 GHz) on this revision (bench/crossings.py, extracted HBT divider), where the 5 GHz gate, its buffer and the HBT divider take copies of the beta multiplier at 12.9 uA. That case is listed as crossing:enable_ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -612,11 +664,11 @@ Known shortfalls
 ----------------
 
 - With a calibration count forced by two, the calibrated bandwidth leaves the plan's 8% around 3.8 MHz with the ss and ff fits (3.44 to 4.51 MHz, logic bench count_error run by make model, a listed miss). With the tt fit, which the sign-off run's logic bench uses, it stays within. One count step of the pump code is 5 to 7% near the calibrated codes, and at ss the force modes already span the control window.
-- The 5 GHz gate's shortest pulse through enable and disable is 89.2% of a half period at ff, and it falls to 59% at ss and -40 C (enable bench).
+- The 5 GHz gate's shortest pulse through enable and disable is 89.2% of a half period at ff, and it falls to 61% at ss and -40 C (enable bench).
 - Over 20 mismatch samples at tt the 5 GHz duty spreads from 48.3 to 52.5%, with one sample out of 48 to 52%, and five samples do not settle within the bench's window.
 - The 5 GHz output is 273 mV a side at tt, against about 0.4 V for a fully switched buffer.
 - The settling run's behavioural oscillator is fitted 60 mV either side of the locked vctrl, and the transient from a 390 ps start reaches about 100 mV below it.
-- Band and pump code are checked with the codes held over temperature at tt in the sign-off run and at ff by make drift. The ss case gives no figure yet, because on the present bias the converter's clk125 in the -40 C divider-delay deck runs irregular until 10.6 ns, and the model's edge deck fails its own check of the PFD's pulse widths there by 22.0 ps (review:C1). At tt the 300 MHz start at -40 C sits almost midway between bands 9 and 10 (42.8 MHz above and 40.8 MHz below 9.6 GHz at vmid), and the fit must place band 10 about 1.3 MHz nearer for the logic to keep it. The refitted model places it 1.78 MHz nearer, so drift_bandwidth_low rests on about 0.5 MHz of fit accuracy. With band 9 the codes held to 125 C give 2.80 MHz.
+- Band and pump code are checked with the codes held over temperature at tt in the sign-off run and at ff by make drift. The ss case gives no figure yet, because the model's edge deck fails its own check of the PFD's pulse widths at ss and -40 C by 22.0 ps (review:C1). At tt the 300 MHz start at -40 C sits almost midway between bands 9 and 10 (42.8 MHz above and 40.8 MHz below 9.6 GHz at vmid), and the fit must place band 10 about 1.3 MHz nearer for the logic to keep it. The refitted model places it 1.78 MHz nearer, so drift_bandwidth_low rests on about 0.5 MHz of fit accuracy. With band 9 the codes held to 125 C give 2.80 MHz.
 - The oscillator stopping after the PFD is enabled and before the lock flag is not detected. The start then waits in lock detection with the outputs off and busy set.
 - A reference gap shorter than about 6 ns during a start is seen neither by the watchdog nor by the counter's check and can move a count by up to 8 counts. Repeated reference gaps restart a start without bound, so a reference that keeps stopping is never reported as osc_fail or cal_fail.
 - The oscillator checks' bounds (1/64 to 1/16 of the count for the first search step) come from the three fits at vmid and have not been checked at the crossings of temperature and supply.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and who worked concrete cases through it by hand. A second review of the plan added cases S1 to S4. The first loop's runs were then read at every corner (L1 to L7), and the plan as changed by the fixes was given, with the specification alone, to a reviewer who had not seen the project, who worked cases C1 to C10 through it by hand. A reading of the project after the logic, the model and the drawn divider added M1 to M8, and a review of the plan as changed for them added N1 to N5. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test comes with a part that is not built yet, the row says so and the part is on signoff/pending.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and who worked concrete cases through it by hand. A second review of the plan added cases S1 to S4. The first loop's runs were then read at every corner (L1 to L7), and the plan as changed by the fixes was given, with the specification alone, to a reviewer who had not seen the project, who worked cases C1 to C10 through it by hand. A reading of the project after the logic, the model and the drawn divider added M1 to M8, and a review of the plan as changed for them added N1 to N5. A run of the divider chain at the crossings added M9. Each row below gives the failing case, its severity, the fix, and the test or run that covers it. Where the covering test comes with a part that is not built yet, the row says so and the part is on signoff/pending.
 
 First review
 ------------
@@ -245,7 +245,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
    * - M4
      - Every CML and HBT stage current is a plain copy of the beta multiplier: 12.9 uA at ss and -40 C, 20.2 uA at tt, 34.0 uA at ff and 125 C. At ss and cold the divider outputs fall to about 0.09 V a side and the enable bench's shortest pulses to 59% and 44%, and at ff and hot every stage burns 1.7 times its tt current.
      - serious
-     - Not in this revision. A bias that forces half of vdd across a 30 kohm rppd through an OTA, with PMOS copies for the eight stages and vcm, holds its own I R replica within -6.0 to +6.6% of tt over the corners and crossings. The clocked tails of div2_cml followed the coupled clock rather than the bias, so each latch got a tail mirrored from ibias under its clock pair. The 2.5 GHz divider's swing then stays within 8% of tt at the crossings and the 5 GHz divider's within 13%, except at ss and 125 C (23% low), where its latches run out of speed. At ss the unit current is 17.1 uA against 24.0 uA on the beta multiplier, and the present gate's shortest 5 GHz pulse there falls to 65.1%, so the rework waits for a gate that is fast enough at that current.
+     - For the two CML dividers and the converter, vref forced across an rppd (M9). The rest is not in this revision. A bias that forces half of vdd across a 30 kohm rppd through an OTA, with PMOS copies for the eight stages and vcm, holds its own I R replica within -6.0 to +6.6% of tt over the corners and crossings. The clocked tails of div2_cml followed the coupled clock rather than the bias, so each latch got a tail mirrored from ibias under its clock pair. The 2.5 GHz divider's swing then stays within 8% of tt at the crossings and the 5 GHz divider's within 13%, except at ss and 125 C (23% low), where its latches run out of speed. At ss the unit current is 17.1 uA against 24.0 uA on the beta multiplier, and the present gate's shortest 5 GHz pulse there falls to 65.1%, so the rework waits for a gate that is fast enough at that current.
      - review:M4 and crossing:enable_ss_cold on the pending list. Design runs outside this revision: the bias, div2_cml and cml2cmos benches at the crossings through bench/crossings.py, and the enable bench at ss, ff and ss -40 C.
    * - M5
      - Each output path draws 7.3 mA, the 5 GHz output is 273 mV a side, the 5 GHz gate's shortest pulse is 89.2% at ff, and the 5 GHz duty spreads 48.3 to 52.5% over 15 mismatch samples with 5 more unsettled. The HBT divider's coupled output is 0.15 V a side with 9 mV/ps edges and settles in about 20 ns.
@@ -261,12 +261,17 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - The codes-held drift case runs at tt only, since at ss and -40 C its divider-delay deck fails its operating point (review:C1).
      - moderate
      - The divider-delay deck shunts every node with 1 Tohm and now converges there (its delay at tt moves by under 0.001 ps). make drift runs the case at another process corner.
-     - The drift bench at ff (make drift's command, run outside CI) meets every drift row (3.27 to 4.20 MHz, 57.3 deg, 0.507 to 0.696 V). At ss the case gives no figure. On the present bias the -40 C divider-delay deck's clk125 runs irregular until 10.6 ns, and the model's edge deck fails its own width check by 22.0 ps, because its fdiv stand-in has a slower edge than the counter (109 against 67 ps at ss and -40 C). With the counter's own output inverter in the deck and the reworked bias and dividers of M4 and M5, the ss case met every row (3.07 to 4.66 MHz, 59.6 deg, 0.540 to 0.690 V), outside this revision. review:C1 on the pending list keeps it open.
+     - The drift bench at ff (make drift's command, run outside CI) meets every drift row (3.27 to 4.20 MHz, 57.3 deg, 0.507 to 0.696 V). At ss the case gives no figure. On the constant-swing divider bias (M9) the -40 C divider-delay deck's clk125 is regular, but the model's edge deck fails its own width check by 22.0 ps, because its fdiv stand-in has a slower edge than the counter (109 against 67 ps at ss and -40 C). With the counter's own output inverter in the deck and the reworked bias and dividers of M4 and M5, the ss case met every row (3.07 to 4.66 MHz, 59.6 deg, 0.540 to 0.690 V), outside this revision. review:C1 on the pending list keeps it open.
    * - M8
      - The oscillator stopping after lock is seen within 45 ns, but the automatic restart calibrates on counts with no edge, ends in cal_fail and never relocks when the oscillator returns.
      - serious
      - A restart waits for the oscillator as a first start does, and a count with no edge is never a reading.
      - Logic bench, case osc_stop: outputs off 44.8 ns after the oscillator stops, and a relock at the undisturbed band and code 14.8 us after it returns.
+   * - M9
+     - At -40 C with tt or ss transistors the chain stops dividing by 32, as the dividers' beta-multiplier currents fall to 13 to 15 uA.
+     - serious
+     - Divider currents are vref across an rppd.
+     - chain_count at 24 crossings, make crossings.
    * - N1
      - A CML divide-by-2 with no input can run free near its own rate, giving a count inside the range that band 8 spans, so a check of the count's value passes a dead oscillator.
      - serious

@@ -94,7 +94,7 @@ class Corners(unittest.TestCase):
         self.assertIn('name = "tt_passive_wcs"', text)
         self.assertIn('res = "bcs"', text)
         self.assertEqual(text.count('process = "tt"'), 2)
-        self.assertNotIn("hbt", text)
+        self.assertNotIn("hbt =", text)
         self.assertIn("params = {vdd_osc = 2.5}", text)
 
     def test_a_deck_gets_only_the_parameters_it_uses(self):
@@ -106,6 +106,34 @@ class Corners(unittest.TestCase):
     def test_missing_typical_corner_fails(self):
         with self.assertRaises(crossings.CrossingError):
             crossings.crossings({"corner": [{"name": "ss"}]})
+        with self.assertRaises(crossings.CrossingError):
+            crossings.chain_crossings({"corner": [{"name": "ss"}]})
+
+
+class Chain(unittest.TestCase):
+    LIMITS = Corners.LIMITS
+
+    def test_every_process_temperature_and_supply_pair(self):
+        points = crossings.chain_crossings(self.LIMITS)
+        self.assertEqual(len(points), 24)
+        self.assertEqual(points["ss_t-40_vdd0.95_osc0.95"], ("ss", {"temp": -40, "vdd": 1.14, "vdd_osc": 2.375}))
+        self.assertEqual(points["ff_t125_vdd0.95_osc1.05"], ("ff", {"temp": 125, "vdd": 1.14, "vdd_osc": 2.625}))
+        self.assertEqual(points["tt_t-40_vdd1.05_osc0.95"], ("tt", {"temp": -40, "vdd": 1.26, "vdd_osc": 2.375}))
+        self.assertEqual({corner for corner, _ in points.values()}, {"tt", "ss", "ff"})
+
+    def test_scratch_configuration_holds_the_bench_and_its_row(self):
+        text = crossings.scratch_config(self.LIMITS)
+        self.assertIn('command = "python3 bench/chain.py"', text)
+        self.assertIn('figure = "chain.count_errors"', text)
+        self.assertIn("max = 0", text)
+
+    def test_the_row_is_judged(self):
+        rows = crossings.rows_of({}, {}, "chain")
+        self.assertEqual(rows, ["chain_count"])
+        text = ("chain ss temp=-40.0 vdd=1.14 vdd_osc=2.375: tank_ghz=9.9, count_errors=11\n"
+                "row chain_count, failed: 11 (at most 0) at ss temp=-40.0 vdd=1.14 vdd_osc=2.375\n")
+        figures, found, _ = crossings.parse(text, "chain")
+        self.assertEqual(crossings.judge(figures, found, rows, 0), ["row chain_count failed"])
 
 
 if __name__ == "__main__":

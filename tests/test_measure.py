@@ -125,6 +125,31 @@ class PhaseErrors(unittest.TestCase):
             measure.phase_errors([], feedback, self.period)
 
 
+class CyclesPerPeriod(unittest.TestCase):
+    def test_a_divide_by_32_and_a_slip(self):
+        fast = [index * 0.1 for index in range(200)]
+        slow = [0.05 + 3.2 * index for index in range(4)] + [0.05 + 3.2 * 3 + 3.1]
+        self.assertEqual(measure.cycles_per_period(fast, slow), [32, 32, 32, 31])
+
+    def test_an_edge_on_a_period_start_counts_in_the_period_before(self):
+        self.assertEqual(measure.cycles_per_period([0, 1, 2, 3, 4, 5], [0, 2, 5]), [2, 3])
+
+    def test_uneven_periods_in_both_orders(self):
+        fast = list(range(0, 100))
+        self.assertEqual(measure.cycles_per_period(fast, [0.5, 16.5, 80.5]), [16, 64])
+        self.assertEqual(measure.cycles_per_period(fast, [0.5, 64.5, 80.5]), [64, 16])
+
+    def test_bad_edges_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.cycles_per_period([0, 1, 2], [0.5])
+        with self.assertRaises(measure.MeasureError):
+            measure.cycles_per_period([0, 2, 1, 3], [0.5, 2.5])
+        with self.assertRaises(measure.MeasureError):
+            measure.cycles_per_period([1, 2, 3], [0.5, 2.5])
+        with self.assertRaises(measure.MeasureError):
+            measure.cycles_per_period([0, 1, 2], [0.5, 2.5])
+
+
 class LoopSettings(unittest.TestCase):
     def test_pump_code_for_the_planned_crossover(self):
         # 2 pi 32 2.5 MHz / (14.5 kohm 530 MHz/V) = 65.4 uA, nearest 4 uA step is code 16

@@ -101,6 +101,31 @@ def phase_errors(reference_edges, feedback_edges, period):
     return pairs
 
 
+def cycles_per_period(fast_edges, slow_edges):
+    """Rising edges of a fast clock inside each period of a slow clock derived from it.
+
+    Each period runs from one slow edge to the next, and a fast edge at its start belongs
+    to the period before.
+    """
+    if len(slow_edges) < 2:
+        raise MeasureError("fewer than two slow edges")
+    for edges in (fast_edges, slow_edges):
+        if any(not later > earlier for earlier, later in zip(edges, edges[1:])):
+            raise MeasureError("edge times do not increase")
+    if not fast_edges or fast_edges[0] > slow_edges[0] or fast_edges[-1] < slow_edges[-1]:
+        raise MeasureError("the fast edges do not span the slow periods")
+    counts = []
+    index = 0
+    for start, stop in zip(slow_edges, slow_edges[1:]):
+        while index < len(fast_edges) and fast_edges[index] <= start:
+            index += 1
+        first = index
+        while index < len(fast_edges) and fast_edges[index] <= stop:
+            index += 1
+        counts.append(index - first)
+    return counts
+
+
 def pump_code(gain_hz_per_volt, resistance, ratio, crossover_hz, unit_amp, codes=range(1, 32)):
     """Pump code whose current sets the crossover Icp * R1 * Kv / (2 pi N)."""
     if gain_hz_per_volt <= 0 or resistance <= 0 or ratio <= 0 or crossover_hz <= 0 or unit_amp <= 0:

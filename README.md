@@ -53,7 +53,7 @@ make loop CORNER=tt     # netlists and the divider's extraction, then the whole 
 make test               # the tests of the measurement code and the set-up
 ```
 
-`make model CORNER=ss` refits the real-number models from the block benches at that corner, writes model/fit_ss.args and runs the logic bench on them. `python3 bench/logic.py --folder DIR` runs the logic's reset test and testbench alone, which needs Verilator 5 and Icarus Verilog (5.046 and 13 are used here). `make layout` draws div2_hbt with Magic (layout/div2_hbt.tcl), extracts it, redraws doc/div2_hbt_layout.png, runs `signoff run signoff/div2_hbt.toml` (DRC, LVS, extraction and the divider's duty at every corner) and then the loop bench on the extracted divider. The drawn divider is 98.4 um by 44.4 um (4369 um2). `make drift CORNER=ff` runs the codes-held drift case at another process corner. `make crossings` runs each block's bench at the crossings of the specification's ranges (about 84 CPU-minutes).
+`make model CORNER=ss` refits the real-number models from the block benches at that corner, writes model/fit_ss.args and runs the logic bench on them. `python3 bench/logic.py --folder DIR` runs the logic's reset test and testbench alone, which needs Verilator 5 and Icarus Verilog (5.046 and 13 are used here). `make layout` draws div2_hbt with Magic (layout/div2_hbt.tcl), extracts it, redraws doc/div2_hbt_layout.png, runs `signoff run signoff/div2_hbt.toml` (DRC, LVS, extraction and the divider's duty at every corner) and then the loop bench on the extracted divider. The drawn divider is 98.4 um by 44.4 um (4369 um2). `make drift CORNER=ff` runs the codes-held drift case at another process corner. `make crossings` runs each block's bench at the crossings of the specification's ranges, and the divider chain on the core's own bias at every crossing of process, temperature and both supplies (about 355 CPU-minutes, one run a core).
 
 `make loop` also takes a temperature and a supply as a share of nominal, as in `make loop CORNER=ss TEMP=125 SUPPLY=0.95`. It prints a progress line at each reading of the run (circuit time, CPU time and where the next reading and the longest run fall at the pace so far), and its runs are in build/loop/. The whole deck took 3 h 56 min at tt on one core here. `.ci/run` is what CI runs: it installs what it needs, rebuilds every netlist and checks it against the committed one, draws and extracts the divider, runs `make test` and then `signoff run` on each configuration in signoff/. It ends with the CPU time of every bench at every corner and of each planted fault, which .ci/cpu_time.py samples from /proc while the run goes on.
 
