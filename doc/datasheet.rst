@@ -349,7 +349,7 @@ Figures are from the loop bench of the sign-off run below (`signoff run signoff/
      - yes
      - yes
      - check_correction
-   * - power, both supplies, both outputs running (check run)
+   * - power, both supplies, both outputs running (check run; analog core (pll_core) alone; the control logic's power is not included)
      - 36.7 mW
      - 35.2 mW
      - 40.7 mW

@@ -27,7 +27,7 @@ The HBT divide-by-2 is drawn (doc/div2_hbt_layout.png), and every bench that use
 | starting phase error | 386 ps | 371 ps | 393 ps | at least 300 ps | the same run |
 | model against transistors, same phase step | 4.3% | 8.5% | 7.5% | at most 20% | loop, worse of the settling and check runs |
 | oscillator cycles in each fdiv period, sign of the correction | 32 in all 10, right | 32, right | 32, right | 32, right | loop, check run: the core on transistors from the settled point, control lines through kit buffers, extracted divider, the rest schematic |
-| power, both supplies, locked, both outputs running | 36.7 mW | 35.2 mW | 40.7 mW | at most 40 mW (tt) | the same run |
+| power, both supplies, locked, both outputs running | 36.7 mW | 35.2 mW | 40.7 mW | at most 40 mW (tt) | the same run; analog core (pll_core) alone; the control logic's power is not included |
 | oscillator range | 9.06 to 10.64 GHz | 9.00 to 10.69 GHz | 9.14 to 10.60 GHz | 9.60 to 10.08 GHz covered | vco, extracted divider as load |
 | smallest band overlap | 171% | 80% | 265% | at least 25% | vco |
 | divider duty at 9.60 and 10.08 GHz, least tank swing | 49.91% | 49.84% | 49.94% | 48 to 52% | div2_hbt (signoff/div2_hbt.toml), extracted |
