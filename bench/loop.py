@@ -37,10 +37,6 @@ CHECK_START_ERROR = 175e-12
 FULL_START_ERROR = 400e-12
 PROBE_MARGIN = 20e-12
 
-# KLU ran the check deck about a sixth faster than Sparse with the same figures (one run of each
-# at tt from the same start: every printed figure equal, 5.2 against 6.3 CPU-minutes); the
-# settling run gains about 5% and keeps Sparse
-CHECK_SOLVER = "option klu\n"
 
 # a settled run has under this much transient left at the start of its lock window, and the
 # first reading comes where the model has settled that far
@@ -227,12 +223,12 @@ def preset_writes(band, code, windows=None, preset_edge=None):
     return writes
 
 
-def control_section(vectors, solver=""):
+def control_section(vectors):
     """Saved vectors and run settings; the bench drives the transient through a Session."""
     return f""".save {' '.join(vectors)}
 .control
 set num_threads=1
-{solver}set wr_singlescale
+set wr_singlescale
 set wr_vecnames
 option numdgt=12
 .endc
@@ -377,12 +373,13 @@ def whole_deck(corner, band, code, vctrl, vc1, title, kick):
 # CHECK RUN DECK: the core alone on transistors, its control lines from sources through kit buffers
 
 CONTROL_EDGE = 50e-12
-# The enable follows reference edge 7. The tank settles within about 10 ns of the start, but
+# The enable follows reference edge 8. The tank settles within about 10 ns of the start, but
 # the dividers' AC-coupled stages, the CML to CMOS converter most, move fdiv by about 17 ps
-# (tt) to 23 ps (ss) with a time constant of 3 to 4 ns.
-CHECK_ENABLE_INDEX = 7
+# (tt) to 35 ps (ss) with a time constant of 3 to 5 ns. The reference shift can bring the
+# enable up to half a period earlier, so edge 7 left 1.2 ps of move a period at ss.
+CHECK_ENABLE_INDEX = 8
 # the dividers' delay behind the tank moves by under this much in the last fdiv period before
-# the enable. Each period's move is about 0.4 of the one before, so less is still to come.
+# the enable. Each period's move is about half the one before, so less is still to come.
 DIVIDER_SETTLED = 1e-12
 CODE_LINES = ["icp4", "icp3", "icp2", "icp1", "icp0", "band3", "band2", "band1", "band0"]
 CHECK_PINS = ["enable", "force1", "force0"] + CODE_LINES + ["out5g_en", "out2g5_en"]
@@ -455,7 +452,7 @@ def check_deck(corner, band, code, vctrl, vc1, enable_at, kick, title):
 """ + core_instance() + f"""
 .ic v(xcore.vctrl)={vctrl} v(xcore.vc1)={vc1}
 + v(xcore.tank_p)={corner['vdd_osc'] + kick} v(xcore.tank_n)={corner['vdd_osc'] - kick}
-""" + divider_start("xcore.xrefbuf.", corner["vdd"]) + control_section(CHECK_VECTORS, CHECK_SOLVER)
+""" + divider_start("xcore.xrefbuf.", corner["vdd"]) + control_section(CHECK_VECTORS)
 
 
 def check_probe():

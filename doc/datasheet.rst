@@ -279,10 +279,10 @@ Closed loop
 The whole deck of schematic transistors runs 5 to 9 ns of circuit time a CPU-minute at tt on this machine (a 20 ns slice of the loop_slice bench projects 151 min for 0.8 us, and make loop's run below averaged 8.7 ns), and from a 400 ps start it needs about 1 us after the enable to settle, so it takes hours a corner. The loop bench therefore uses the two-run form at every corner.
 
 - The settling run keeps the reference buffer, PFD, pump, filter, V2I and bias as schematic transistors, with the logic in d_cosim, and replaces the oscillator and dividers with spice/osc_model.spice, whose frequency follows a parabola fitted to three runs of the schematic oscillator at the locked vctrl and 60 mV either side. The logic's preset start enables the PFD with fdiv about 390 ps ahead. The run is first read where the model, started alike, has settled within 2 ps, and then every 32 cycles until an exponential fitted to the error leaves under 2 ps of transient at the start of the last 32 cycles and the lock flag has risen.
-- The check run is the pll_core level on transistors alone, with the extracted HBT divider. Nothing of the logic acts in it but the PFD's enable, so its control lines (band, pump code, force, the PFD enable and both output enables) come from sources with 50 ps edges through 100 ohm into kit buffers (sg13g2_buf_1), and the code lines then pass the same 10 ohm wires as in the macro. Band and code are set from the start, force is 00 and both outputs run, as in lock. vctrl and vc1 start at the settled run's values and the tank is kicked. The run stops at 19.7 ns, reads fdiv and ref_int, moves the reference in two halves while it is low, and times the enable between reference edges 7 and 8 so that fdiv leads by about 175 ps at the first compared pair. Before the enable the fdiv period, the tank frequency and the dividers' delay behind the tank (under 1 ps of change over the last fdiv period) must have settled. It then runs ten reference cycles, about 60 ns in all, counts the oscillator cycles in every fdiv period, checks that the pump moves C1 against the error and reads the power of both supplies.
+- The check run is the pll_core level on transistors alone, with the extracted HBT divider. Nothing of the logic acts in it but the PFD's enable, so its control lines (band, pump code, force, the PFD enable and both output enables) come from sources with 50 ps edges through 100 ohm into kit buffers (sg13g2_buf_1), and the code lines then pass the same 10 ohm wires as in the macro. Band and code are set from the start, force is 00 and both outputs run, as in lock. vctrl and vc1 start at the settled run's values and the tank is kicked. The run stops at 22.9 ns, reads fdiv and ref_int, moves the reference in two halves while it is low, and times the enable between reference edges 8 and 9 so that fdiv leads by about 175 ps at the first compared pair. Before the enable the fdiv period, the tank frequency and the dividers' delay behind the tank (under 1 ps of change over the last fdiv period) must have settled. It then runs ten reference cycles, about 63 ns in all, counts the oscillator cycles in every fdiv period, checks that the pump moves C1 against the error and reads the power of both supplies.
 - The model starts a phase step from each run's own band, code, vctrl, vc1 and first compared pair, and model_agreement is the worse of the two runs.
 
-The tank settles within about 10 ns of the start, but the dividers' delay behind it keeps shrinking for longer (17 ps at tt and 23 ps at ss, with a time constant of 3 to 4 ns, mostly the CML-to-CMOS converter and the bias of the second CML divider's clock inputs), which puts the enable at about 25 ns. The check run through the macro, which it replaces, needed 51 to 54 ns before the enable for the register writes and the logic's reset synchroniser. That run also held both outputs off, since the logic gates them until lock, and read 37.08 mW at tt. With both outputs running, as the power row asks, the new deck reads 36.74 mW, and held off it reads 37.09 mW.
+The tank settles within about 10 ns of the start, but the dividers' delay behind it keeps shrinking for longer (17 ps at tt and 35 ps at ss, with a time constant of 3 to 5 ns, mostly the CML-to-CMOS converter and the bias of the second CML divider's clock inputs), which puts the enable at about 28 ns. The check run through the macro, which it replaces, needed 51 to 54 ns before the enable for the register writes and the logic's reset synchroniser. That run also held both outputs off, since the logic gates them until lock, and read 37.08 mW at tt. With both outputs running, as the power row asks, the new deck reads 36.74 mW, and held off it reads 37.09 mW.
 
 Figures are from the loop bench of the sign-off run below (`signoff run signoff/metlc.toml` in a clean clone). The check run has the extracted HBT divider and the rest schematic, and the settling run has no HBT divider. At ff the power is 40.7 mW, where the power row does not apply.
 
@@ -779,7 +779,7 @@ Sign-off run
 
 A last clean-clone run of the final revision, with nothing else on the machine, gave the same figures in 28 min and 122.4 CPU-minutes. An earlier clean-clone run, made before the lock_time row took its retry start, gave the same figures but for lock_time (13.24, 13.68 and 13.25 us without that start) and took 126.1 CPU-minutes in 30 min.
 
-Before the cuts, the previous revision's metlc configuration took 231 CPU-minutes on this machine (a run made while other simulations shared the cores, so each figure reads high). Its loop bench took 34.6 to 39.9 CPU-minutes a corner, of which the check run through the macro took 14.8 to 18.3 and the model stage 5.6 to 7.0. The earlier clean-clone run on another machine took 400.8 CPU-minutes and 97 min of wall time. The cuts are the check run on transistors alone from a settled start (N3 in the design review), under KLU, the model stage's 13 shorter oscillator runs read through their settling, tuning runs of 20 ns, the settling run's first reading where the model has settled within 2 ps, and the charge bench's 8 counted cycles.
+Before the cuts, the previous revision's metlc configuration took 231 CPU-minutes on this machine (a run made while other simulations shared the cores, so each figure reads high). Its loop bench took 34.6 to 39.9 CPU-minutes a corner, of which the check run through the macro took 14.8 to 18.3 and the model stage 5.6 to 7.0. The earlier clean-clone run on another machine took 400.8 CPU-minutes and 97 min of wall time. The cuts are the check run on transistors alone from a settled start (N3 in the design review), then under KLU, the model stage's 13 shorter oscillator runs read through their settling, tuning runs of 20 ns, the settling run's first reading where the model has settled within 2 ps, and the charge bench's 8 counted cycles.
 
 The clean-clone run of the revision that added make drift and the divider-delay deck's shunt gave the same figures in 36 min and 149.2 CPU-minutes, while a loop bench, enable runs and part of make loop shared the machine, so its CPU figures read high.
 

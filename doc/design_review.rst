@@ -255,7 +255,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
    * - M6
      - CI took 400.8 CPU-minutes and 97 minutes of wall time on 8 cores, against 120 minutes a run on a machine that may have 2 cores.
      - blocking
-     - .ci/run prints the CPU time of every bench at every corner and of each fault. The check run starts from a settled tank on transistors alone (N3) and runs under KLU, the model stage uses fewer and shorter oscillator runs, the tuning runs are shorter, the settling run is first read where the model has settled within 2 ps, and the charge bench reads fewer cycles.
+     - .ci/run prints the CPU time of every bench at every corner and of each fault. The check run starts from a settled tank on transistors alone (N3), the model stage uses fewer and shorter oscillator runs, the tuning runs are shorter, the settling run is first read where the model has settled within 2 ps, and the charge bench reads fewer cycles.
      - .ci/run's CPU table, recorded in the datasheet's sign-off section: 135.8 CPU-minutes and 32 min of wall time in the clean-clone run on 8 cores, the loop bench 17.2 to 19.6 CPU-minutes a corner.
    * - M7
      - The codes-held drift case runs at tt only, since at ss and -40 C its divider-delay deck fails its operating point (review:C1).
@@ -286,7 +286,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - A preset start through the register path needs 4 to 6 clk_ctrl cycles before the PFD is enabled, so the ten-cycle check run stays at 83 to 109 ns and 21 to 34 CPU-minutes a corner.
      - serious
      - The check run is on transistors alone and drives band, code, force and enable from sources through kit buffers, from a settled start. The settling run keeps the logic in d_cosim.
-     - Loop bench, check run at every corner (check_count, check_correction, power, model_agreement), about 60 ns with the enable near 25 ns, 5.5 to 6.5 CPU-minutes a corner in the clean-clone run. The divider delay behind the tank must change by under 1 ps in the last fdiv period before the enable.
+     - Loop bench, check run at every corner (check_count, check_correction, power, model_agreement), about 63 ns with the enable near 28 ns, 5.5 to 6.5 CPU-minutes a corner in the clean-clone run. The divider delay behind the tank must change by under 1 ps in the last fdiv period before the enable.
    * - N4
      - A 60 ns reference gap inside the gain calibration's up count reads the gain 2.5 times high, and the loop locks at code 3 with about 1 MHz of bandwidth and no cal_fail.
      - serious

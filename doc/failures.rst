@@ -126,7 +126,9 @@ Benches
 - In the check run through the macro vctrl wandered between 0.5711 and 0.5741 V before the enable, and rose from 0.5733 to 0.5750 V in the 2.5 ns after it with no pump pulse, so the run did not start at the settled point that the model started from. The cause was not found. The check run now has the code lines at their values from the start and holds vctrl at the settled 0.5729 V until the enable, and its model error at tt fell from 6.7% to 4.7%.
 - The dividers' delay behind the tank shrinks by 17 ps at tt and 23 ps at ss after the start, with a time constant of 3 to 4 ns, mostly in the CML-to-CMOS converter and the bias of the second CML divider's clock inputs. Initial conditions on the converter's inputs did not move it. A check run enabled one reference edge earlier, near 45 ns in all, passed the fdiv-period check with twice its margin at ss, but there the delay could still change by just over 1 ps in the last fdiv period before the enable. The run now checks that this delay changes by under 1 ps over that period, and enables between reference edges 7 and 8, about 60 ns in all.
 - make loop in a new clone stopped at once, because the extracted divider it simulates is built by make layout-extract, and with the extraction built the whole deck ran its fixed 0.8 us and exited 1 on 2.70 ps of transient left against the bench's 2 ps. make loop now builds the extraction first and runs the whole deck as the settling run does, read every 32 cycles from where the model has settled until it has settled and locked, with a progress line at each reading. Its first run that way wrote no windows register, so the lock detector kept the reset windows of 256 cycles and needed 3.3 us of steady phase, longer than the run's longest 1.84 us. The whole deck now writes the windows as the settling run does (lock windows of 64 cycles) and starts the PFD one clk_ctrl edge later.
-- KLU first looked a fifth faster than Sparse on the oscillator deck, from runs on a loaded machine. One after the other on a quiet machine the two took the same time (10.8 against 10.9 s and 10.3 against 10.0 s), and KLU stays only on the check deck, where it ran 5.2 against 6.3 CPU-minutes with every figure equal. CPU times are compared from runs made side by side or on a quiet machine.
+- KLU first looked a fifth faster than Sparse on the oscillator deck, from runs on a loaded machine. One after the other on a quiet machine the two took the same time (10.8 against 10.9 s and 10.3 against 10.0 s), and KLU stayed only on the check deck, where it ran 5.2 against 6.3 CPU-minutes with every figure equal. CPU times are compared from runs made side by side or on a quiet machine.
+- On the constant-swing divider bias KLU's first factorisation in the ss check run's dynamic gmin stepping reported the extracted HBT divider's base node singular, and the run check refused the run, though the stepping then completed. The check deck now runs on Sparse like every other deck.
+- On Sparse the ss check run then stopped on its own settling check: the dividers' delay behind the tank still moved by 1.20 ps a period at the enable. That delay settles from about 44 ps with each period's move half the one before (-14.2, -9.5, -4.9, -2.5, -1.2 ps), and with the constant-swing divider bias the reference shift came out at -1.22 ns, which put the enable at 23.4 ns. The chain bench at ss and 125 C shows the same settling. The enable now follows reference edge 8, where the move is about 0.6 ps at most.
 
 Constant-swing bias and output rework
 -------------------------------------

@@ -456,7 +456,7 @@ class CheckTiming(unittest.TestCase):
                                    delta=1e-15)
 
     def test_the_run_is_short(self):
-        self.assertLess(loop.check_end(loop.PERIOD / 2), 62e-9)
+        self.assertLess(loop.check_end(loop.PERIOD / 2), 65e-9)
         self.assertGreater(loop.check_probe(), 10e-9)
 
 
