@@ -196,22 +196,22 @@ The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 
    * - 300 MHz
      - 9, 15, 0.497 V
      - 3.78 MHz, 60.0 deg, 13.24 us
-     - 9, 20, 0.618 V
-     - 3.68 MHz, 59.6 deg, 13.68 us
+     - 9, 21, 0.618 V
+     - 3.89 MHz, 59.4 deg, 13.68 us
      - 11, 16, 0.639 V
      - 3.54 MHz, 58.7 deg, 13.25 us
    * - 312.5 MHz
      - 5, 15, 0.573 V
      - 3.84 MHz, 60.1 deg, 12.90 us
      - 5, 18, 0.606 V
-     - 3.86 MHz, 59.5 deg, 13.05 us
+     - 3.87 MHz, 59.5 deg, 13.05 us
      - 6, 17, 0.672 V
      - 3.93 MHz, 59.4 deg, 12.77 us
    * - 315 MHz
      - 4, 14, 0.544 V
      - 3.82 MHz, 60.1 deg, 12.81 us
      - 4, 17, 0.539 V
-     - 4.00 MHz, 59.4 deg, 12.69 us
+     - 4.01 MHz, 59.4 deg, 12.69 us
      - 5, 16, 0.667 V
      - 3.79 MHz, 59.2 deg, 12.68 us
    * - half a band step above vmid
@@ -224,29 +224,29 @@ The model bench measures the blocks at the corner (oscillator at bands 0, 8 and 
    * - half a band step below vmid
      - 6, 17, 0.667 V
      - 3.75 MHz, 60.0 deg, 12.98 us
-     - 6, 20, 0.674 V
-     - 3.97 MHz, 59.4 deg, 13.10 us
+     - 5, 16, 0.432 V
+     - 3.90 MHz, 59.4 deg, 12.92 us
      - 7, 17, 0.675 V
      - 3.84 MHz, 59.3 deg, 12.89 us
    * - 300 MHz, oscillator slowed at the first up count so that the calibration takes its band step
      - 8, 16
      - lock 17.36 us
      - 8, 18
-     - lock 16.87 us
+     - lock 16.88 us
      - 10, 16
      - lock 17.12 us
    * - worst (rows loop_bandwidth, phase_margin, lock_time)
      -
      - 3.75 MHz, 60.0 deg, 17.36 us
      -
-     - 3.68 MHz, 59.2 deg, 16.87 us
+     - 3.87 MHz, 59.2 deg, 16.88 us
      -
      - 3.54 MHz, 58.7 deg, 17.12 us
 
 
 The margin is 60 degrees rather than the 63 first planned, because the V2I and the tail pole lag by 4.3 degrees at 2.5 MHz at tt (6.1 at ss) and the PFD and divider add 0.8 degrees of delay. With the planted fault lpf_c2_unsized (C2 left at 4 pF), the margin at tt falls to 36.6 degrees (the model bench on a patched copy, run outside CI), while the calibration picks the same codes, since it measures Icp R1 at DC.
 
-When the gain counts miss the target, the band steps once and the counts repeat. The logic bench's retry case, a 300 MHz cold start whose calibration needs that band step, reaches and stays within 20 ps 17.32 us after the start write with the committed tt fit, and the same start in the model bench gives 17.36, 16.87 and 17.12 us at tt, ss and ff, the worst of the lock_time row.
+When the gain counts miss the target, the band steps once and the counts repeat. The logic bench's retry case, a 300 MHz cold start whose calibration needs that band step, reaches and stays within 20 ps 17.32 us after the start write with the committed tt fit, and the same start in the model bench gives 17.36, 16.88 and 17.12 us at tt, ss and ff, the worst of the lock_time row.
 
 Band and pump code are held once calibrated. The drift bench calibrates the model at -40 C and at 125 C (tt process) and checks each locked point at the other extreme with the codes held (drift bench of the sign-off run below, model fitted to the blocks with the extracted divider).
 
@@ -260,7 +260,7 @@ Band and pump code are held once calibrated. The drift bench calibrates the mode
      - 3.23 MHz (calibrated at -40 C, checked at 125 C)
      - drift_bandwidth_low, at least 3 MHz
    * - largest bandwidth
-     - 4.57 MHz (calibrated at 125 C, checked at -40 C)
+     - 4.66 MHz (calibrated at 125 C, checked at -40 C)
      - drift_bandwidth_high, at most 5 MHz
    * - least margin
      - 59.0 deg
@@ -282,9 +282,9 @@ The whole deck of schematic transistors runs 5 to 9 ns of circuit time a CPU-min
 - The check run is the pll_core level on transistors alone, with the extracted HBT divider. Nothing of the logic acts in it but the PFD's enable, so its control lines (band, pump code, force, the PFD enable and both output enables) come from sources with 50 ps edges through 100 ohm into kit buffers (sg13g2_buf_1), and the code lines then pass the same 10 ohm wires as in the macro. Band and code are set from the start, force is 00 and both outputs run, as in lock. vctrl and vc1 start at the settled run's values and the tank is kicked. The run stops at 22.9 ns, reads fdiv and ref_int, moves the reference in two halves while it is low, and times the enable between reference edges 8 and 9 so that fdiv leads by about 175 ps at the first compared pair. Before the enable the fdiv period, the tank frequency and the dividers' delay behind the tank (under 1 ps of change over the last fdiv period) must have settled. It then runs ten reference cycles, about 63 ns in all, counts the oscillator cycles in every fdiv period, checks that the pump moves C1 against the error and reads the power of both supplies.
 - The model starts a phase step from each run's own band, code, vctrl, vc1 and first compared pair, and model_agreement is the worse of the two runs.
 
-The tank settles within about 10 ns of the start, but the dividers' delay behind it keeps shrinking for longer (17 ps at tt and 35 ps at ss, with a time constant of 3 to 5 ns, mostly the CML-to-CMOS converter and the bias of the second CML divider's clock inputs), which puts the enable at about 28 ns. The check run through the macro, which it replaces, needed 51 to 54 ns before the enable for the register writes and the logic's reset synchroniser. That run also held both outputs off, since the logic gates them until lock, and read 37.08 mW at tt. With both outputs running, as the power row asks, the new deck reads 36.74 mW, and held off it reads 37.09 mW.
+The tank settles within about 10 ns of the start, but the dividers' delay behind it keeps shrinking for longer (17 ps at tt and 35 ps at ss, with a time constant of 3 to 5 ns, mostly the CML-to-CMOS converter and the bias of the second CML divider's clock inputs), which puts the enable at about 28 ns. The check run through the macro, which it replaces, needed 51 to 54 ns before the enable for the register writes and the logic's reset synchroniser. That run also held both outputs off, since the logic gates them until lock, and read 37.08 mW at tt. With both outputs running, as the power row asks, the new deck read 36.74 mW on the revision that brought it in, and 37.09 mW with them held off. On the constant-swing divider bias it reads 37.13 mW.
 
-Figures are from the loop bench of the sign-off run below (`signoff run signoff/metlc.toml` in a clean clone). The check run has the extracted HBT divider and the rest schematic, and the settling run has no HBT divider. At ff the power is 40.7 mW, where the power row does not apply.
+Figures are from the loop bench of the sign-off run below (`signoff run signoff/metlc.toml` in a clean clone). The check run has the extracted HBT divider and the rest schematic, and the settling run has no HBT divider. At ff the power is 41.9 mW, where the power row does not apply.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ Figures are from the loop bench of the sign-off run below (`signoff run signoff/
    * - largest phase error, last 32 cycles (settling run)
      - 1.4 ps
      - 4.9 ps
-     - 0.4 ps
+     - 0.3 ps
      - lock_typical, lock_corners, at most 20 ps
    * - end of the settling run, readings
      - 1069 ns, 2
@@ -320,24 +320,24 @@ Figures are from the loop bench of the sign-off run below (`signoff run signoff/
      - 0.6681, 0.6681 V
      -
    * - model against transistors, settling and check run
-     - 4.05%, 4.27%
-     - 8.45%, 5.75%
-     - 7.45%, 6.99%
+     - 4.07%, 4.27%
+     - 8.44%, 6.00%
+     - 7.51%, 6.96%
      - model_agreement (the worse), at most 20%
    * - check run: enable, end
-     - 25.2, 60.0 ns
-     - 25.8, 60.5 ns
-     - 25.1, 59.9 ns
+     - 27.6, 62.4 ns
+     - 26.6, 61.4 ns
+     - 27.5, 62.3 ns
      -
    * - check run: settled at the enable (fdiv period drift, tank span, divider delay step)
-     - 64 ppm, 6 ppm, -0.04 ps
-     - 85 ppm, 16 ppm, -0.14 ps
-     - 21 ppm, 37 ppm, 0.06 ps
+     - 14 ppm, 8 ppm, 0.07 ps
+     - 182 ppm, 15 ppm, -0.57 ps
+     - -13 ppm, 9 ppm, 0.05 ps
      -
    * - check run: error at the first and last compared pair
-     - 175.2, 131.5 ps
-     - 175.0, 140.3 ps
-     - 175.0, 120.8 ps
+     - 174.7, 131.1 ps
+     - 176.4, 141.9 ps
+     - 174.9, 120.7 ps
      -
    * - oscillator cycles in each of 10 fdiv periods (check run)
      - 32
@@ -350,14 +350,14 @@ Figures are from the loop bench of the sign-off run below (`signoff run signoff/
      - yes
      - check_correction
    * - power, both supplies, both outputs running (check run; analog core (pll_core) alone; the control logic's power is not included)
-     - 36.7 mW
-     - 35.2 mW
-     - 40.7 mW
+     - 37.1 mW
+     - 34.8 mW
+     - 41.9 mW
      - power (tt), at most 40 mW
    * - bench CPU time (model stage, tuning, settling, check)
-     - 17.7 min (3.0, 1.7, 7.2, 5.9)
-     - 17.2 min (3.1, 1.7, 7.0, 5.5)
-     - 19.6 min (3.7, 1.9, 7.4, 6.5)
+     - 16.3 min (2.7, 1.3, 6.7, 5.6)
+     - 15.7 min (2.7, 1.4, 6.5, 5.2)
+     - 18.6 min (3.1, 1.6, 7.0, 6.9)
      -
 
 The settling run limits its step to 20 ps, against 2 ps in the check run. The charge bench's deck run at a 20 ps step (tt, code 8, a scratch run outside CI) reads the pump's net charge 0.13 fC lower at 0.575 V and 0.18 fC lower at 0.80 V than at its own 5 ps, which at the settled codes (60 to 72 uA) is a static offset 2 to 3 ps lower than the circuit's. The settling run's phase errors carry that uncertainty, which the lock rows hold with margin. The settling run's logic asserts and holds its lock flag before the run ends at every corner. The waveforms of a tt check run of the new deck, a design run outside CI with the same figures as the sign-off run to 0.3 ps, were read with PFD outputs, vctrl, vc1, the tail gate, the tank and fdiv saved. vctrl and vc1 hold at 0.5729 V and up and dn stay low until the enable. The tank settles at 9.9998 GHz with 0.217 V a side from about 13 ns, and the tail gate at 0.4646 V. The reference's two half moves show as two periods of 3.5 ns with no pulse cut short. After the enable the up pulses hold at 169 ps while dn shrinks from 337 to 292 ps, vctrl falls from 0.5729 to 0.5346 V as the proportional step, and the error falls from 175.0 to 131.2 ps. In the settling run vctrl ripples by 3 mV peak to peak over the last 32 cycles. 
@@ -442,13 +442,13 @@ The divider bench (`signoff run signoff/div2_hbt.toml` in the sign-off run below
      - ss
      - ff
    * - duty at 9.60 and 10.08 GHz (row divider_duty, 48 to 52%)
-     - 49.90, 49.90%
-     - 49.84, 49.83%
-     - 49.93, 49.94%
+     - 49.91, 49.91%
+     - 49.85, 49.82%
+     - 49.90, 49.93%
    * - output a side at 9.60 and 10.08 GHz
-     - 149, 144 mV
-     - 167, 161 mV
-     - 141, 137 mV
+     - 150, 144 mV
+     - 167, 160 mV
+     - 142, 138 mV
    * - least drive that still divides by exactly 2
      - 22.8 mV
      - 28.5 mV
@@ -481,25 +481,25 @@ The output bench drives the extracted divider from the same tank source as the d
    * - 5 GHz duty, worst of 9.60, 10.0 and 10.08 GHz (row duty_cycle)
      - 49.60%
      - 49.55%
-     - 49.43%
+     - 49.44%
    * - 5 GHz output a side
-     - 273 mV
+     - 274 mV
      - 224 mV
      - 269 mV
    * - shortest 5 GHz pulse through enable and disable (row enable_pulse_5g)
-     - 92.9%
+     - 93.0%
      - 92.7%
-     - 89.2%
+     - 89.3%
    * - shortest 2.5 GHz pulse (row enable_pulse_2g5)
-     - 98.5%
-     - 99.2%
-     - 97.3%
+     - 98.6%
+     - 99.0%
+     - 98.1%
    * - outgate and outbuf current, each output
      - 5.63, 1.63 mA
      - 5.53, 1.85 mA
      - 5.65, 1.60 mA
 
-At ff the 5 GHz gate's slave settles with about 45 ps and runs into the next high phase, so its shortest pulse is 89.2%, short of the 90% row. Over 20 mismatch samples at tt (the same run) 15 samples read 48.34 to 52.52%, and sample 14 is out of the row's 48 to 52%. Five samples give no figure, because their duty moves 0.21 to 0.28% between the bench's early and late windows at 10 GHz, against the 0.2% it accepts. In one traced sample of an earlier revision the preamplifier added 1.4% of duty error, the AND 0.85% and the buffer 0.45%, since the first stage sees the divider's slow edge (about 9 mV/ps). Both rows are on the pending list. The rework raised each output path from 2.87 to 7.26 mA at tt.
+At ff the 5 GHz gate's slave settles with about 45 ps and runs into the next high phase, so its shortest pulse is 89.3%, short of the 90% row. Over 20 mismatch samples at tt (the same run) 11 samples read 46.84 to 52.71%, and samples 6, 9 and 13 are out of the row's 48 to 52%. Nine samples give no figure, because their duty moves 0.21 to 0.40% between the bench's early and late windows at 10 GHz, against the 0.2% it accepts. The run before the constant-swing divider bias read 48.34 to 52.52% over 15 samples with one out and five without a figure. The difference was not traced, and the bias cell's new devices also change every sample's mismatch draw. In one traced sample of an earlier revision the preamplifier added 1.4% of duty error, the AND 0.85% and the buffer 0.45%, since the first stage sees the divider's slow edge (about 9 mV/ps). Both rows are on the pending list. The rework raised each output path from 2.87 to 7.26 mA at tt.
 
 Crossings
 ---------
@@ -664,9 +664,9 @@ Known shortfalls
 ----------------
 
 - With a calibration count forced by two, the calibrated bandwidth leaves the plan's 8% around 3.8 MHz with the ss and ff fits (3.44 to 4.51 MHz, logic bench count_error run by make model, a listed miss). With the tt fit, which the sign-off run's logic bench uses, it stays within. One count step of the pump code is 5 to 7% near the calibrated codes, and at ss the force modes already span the control window.
-- The 5 GHz gate's shortest pulse through enable and disable is 89.2% of a half period at ff, and it falls to 61% at ss and -40 C (enable bench).
-- Over 20 mismatch samples at tt the 5 GHz duty spreads from 48.3 to 52.5%, with one sample out of 48 to 52%, and five samples do not settle within the bench's window.
-- The 5 GHz output is 273 mV a side at tt, against about 0.4 V for a fully switched buffer.
+- The 5 GHz gate's shortest pulse through enable and disable is 89.3% of a half period at ff, and it falls to 61% at ss and -40 C (enable bench).
+- Over 20 mismatch samples at tt the 5 GHz duty spreads from 46.8 to 52.7%, with three samples out of 48 to 52%, and nine samples do not settle within the bench's window.
+- The 5 GHz output is 274 mV a side at tt, against about 0.4 V for a fully switched buffer.
 - The settling run's behavioural oscillator is fitted 60 mV either side of the locked vctrl, and the transient from a 390 ps start reaches about 100 mV below it.
 - Band and pump code are checked with the codes held over temperature at tt in the sign-off run and at ff by make drift. The ss case gives no figure yet, because the model's edge deck fails its own check of the PFD's pulse widths at ss and -40 C by 22.0 ps (review:C1). At tt the 300 MHz start at -40 C sits almost midway between bands 9 and 10 (42.8 MHz above and 40.8 MHz below 9.6 GHz at vmid), and the fit must place band 10 about 1.3 MHz nearer for the logic to keep it. The refitted model places it 1.78 MHz nearer, so drift_bandwidth_low rests on about 0.5 MHz of fit accuracy. With band 9 the codes held to 125 C give 2.80 MHz.
 - The oscillator stopping after the PFD is enabled and before the lock flag is not detected. The start then waits in lock detection with the outputs off and busy set.
@@ -679,7 +679,7 @@ Known shortfalls
 Sign-off run
 ------------
 
-`.ci/run` in a clean clone, with an empty HOME, on an 8-core machine of the kind CI runs on, rebuilt every netlist, drew and extracted the divider, ran `make test` and then `signoff run` on both configurations with one job a core. signoff/div2_hbt.toml ended SIGNOFF PASS (DRC, LVS, extraction, divider_duty at every corner, and the layout fault caught by lvs). signoff/metlc.toml ended SIGNOFF OPEN, with 27 of 34 spec items passed and every failing row on signoff/pending, and both of its planted faults caught. The spec check took 25.9 min and the faults 3.3 min. The whole run took 32 min of wall time and 135.8 CPU-minutes, and exited 0. The whole deck of make loop ran on one more core of the same machine all the while.
+`.ci/run` in a clean clone, with an empty HOME, on an 8-core machine of the kind CI runs on, rebuilt every netlist, drew and extracted the divider, ran `make test` and then `signoff run` on both configurations with one job a core. signoff/div2_hbt.toml ended SIGNOFF PASS (DRC, LVS, extraction, divider_duty at every corner, and the layout fault caught by lvs). signoff/metlc.toml ended SIGNOFF OPEN, with 27 of 34 spec items passed and every failing row on signoff/pending, and both of its planted faults caught. The spec check took 23.2 min and the faults 3.2 min. The whole run took 29 min of wall time and 123.6 CPU-minutes, and exited 0, with nothing else on the machine.
 
 .ci/run samples the CPU time of every process that works for a signoff run from /proc (.ci/cpu_time.py) and prints it by bench, corner and fault. A process that lives under half a second can be missed, and the difference from the shell's own total is printed as the rest. The table below is that print of the run above, with each bench's allocation. The allocations keep the whole run within 150 CPU-minutes on 8 cores, which lets a machine with 2 cores finish within CI's 120 minutes, and they leave 6 CPU-minutes for the parts not built yet (the logic's flow, the noise budget and the spur bench).
 
@@ -693,97 +693,95 @@ Sign-off run
      - all, CPU-minutes
      - allocation
    * - loop
-     - 17.6
-     - 17.1
-     - 19.5
-     - 54.3
+     - 16.2
+     - 15.6
+     - 18.5
+     - 50.4
      - 56
    * - vco
-     - 6.2
-     - 6.3
-     - 7.6
-     - 20.1
+     - 5.6
+     - 5.6
+     - 6.9
+     - 18.1
      - 21
    * - output (tt with 20 mismatch samples)
-     - 9.5
+     - 8.9
+     - 0.4
      - 0.5
-     - 0.5
-     - 10.5
+     - 9.8
      - 11
    * - model
-     - 2.8
-     - 2.9
-     - 3.4
-     - 9.2
+     - 2.5
+     - 2.6
+     - 3.1
+     - 8.2
      - 10
    * - fault lpf_c2_unsized (model bench at every corner)
      -
      -
      -
-     - 8.4
+     - 8.2
      - 9
    * - fault logic_copy_select (logic bench)
      -
      -
      -
-     - 2.3
+     - 2.2
      - 2.5
    * - div2_hbt (signoff/div2_hbt.toml, with DRC, LVS and its layout fault)
-     - 2.2
-     - 2.6
-     - 2.6
-     - 7.6
+     - 2.3
+     - 2.4
+     - 2.4
+     - 7.2
      - 8
    * - charge
-     - 2.7
-     - 2.8
-     - 2.5
-     - 8.0
+     - 2.1
+     - 2.1
+     - 2.0
+     - 6.2
      - 8.5
    * - drift
-     - 6.3
+     - 5.4
      -
      -
-     - 6.3
+     - 5.4
      - 7
    * - enable
+     - 0.8
+     - 0.8
      - 0.9
-     - 1.0
-     - 1.1
-     - 3.0
+     - 2.5
      - 3.5
    * - logic
-     - 2.5
+     - 2.1
      -
      -
-     - 2.5
+     - 2.1
      - 3
    * - bias
      - 0.0
      - 0.0
      - 0.0
-     - 0.0
+     - 0.1
      - 0.5
    * - builds, tests and signoff's own work
      -
      -
      -
-     - 3.6
+     - 3.4
      - 4
    * - whole run
      -
      -
      -
-     - 135.8
+     - 123.6
      - 144
 
-A last clean-clone run of the final revision, with nothing else on the machine, gave the same figures in 28 min and 122.4 CPU-minutes. An earlier clean-clone run, made before the lock_time row took its retry start, gave the same figures but for lock_time (13.24, 13.68 and 13.25 us without that start) and took 126.1 CPU-minutes in 30 min.
+The first clean-clone run of this revision, 30 min and 130.6 CPU-minutes, failed at ss: its check run, then under KLU, was refused by its run check on a singular matrix during gmin stepping (see the failure notes).
 
 Before the cuts, the previous revision's metlc configuration took 231 CPU-minutes on this machine (a run made while other simulations shared the cores, so each figure reads high). Its loop bench took 34.6 to 39.9 CPU-minutes a corner, of which the check run through the macro took 14.8 to 18.3 and the model stage 5.6 to 7.0. The earlier clean-clone run on another machine took 400.8 CPU-minutes and 97 min of wall time. The cuts are the check run on transistors alone from a settled start (N3 in the design review), then under KLU, the model stage's 13 shorter oscillator runs read through their settling, tuning runs of 20 ns, the settling run's first reading where the model has settled within 2 ps, and the charge bench's 8 counted cycles.
 
-The clean-clone run of the revision that added make drift and the divider-delay deck's shunt gave the same figures in 36 min and 149.2 CPU-minutes, while a loop bench, enable runs and part of make loop shared the machine, so its CPU figures read high.
-
-The whole deck (make loop) ran once at tt in a new clone outside CI, in the background of this work. See Closed loop.
+The whole deck (make loop) ran once at tt in a new clone outside CI, on an earlier revision. See Closed loop.
 
 Porting note
 ------------

@@ -256,7 +256,7 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - CI took 400.8 CPU-minutes and 97 minutes of wall time on 8 cores, against 120 minutes a run on a machine that may have 2 cores.
      - blocking
      - .ci/run prints the CPU time of every bench at every corner and of each fault. The check run starts from a settled tank on transistors alone (N3), the model stage uses fewer and shorter oscillator runs, the tuning runs are shorter, the settling run is first read where the model has settled within 2 ps, and the charge bench reads fewer cycles.
-     - .ci/run's CPU table, recorded in the datasheet's sign-off section: 135.8 CPU-minutes and 32 min of wall time in the clean-clone run on 8 cores, the loop bench 17.2 to 19.6 CPU-minutes a corner.
+     - .ci/run's CPU table, recorded in the datasheet's sign-off section: 123.6 CPU-minutes and 29 min of wall time in the clean-clone run on 8 cores, the loop bench 15.7 to 18.6 CPU-minutes a corner.
    * - M7
      - The codes-held drift case runs at tt only, since at ss and -40 C its divider-delay deck fails its operating point (review:C1).
      - moderate
@@ -281,12 +281,12 @@ The project was read again after the logic, the fitted model and the drawn HBT d
      - A separate 256-cycle check of the oscillator adds 0.85 us, which puts a 300 MHz cold start with a band step in the calibration at 19.9 us.
      - serious
      - The checks use the search's own counts and add no window.
-     - The model bench's lock_time row at every corner holds a 300 MHz cold start whose calibration takes its band step (17.36, 16.87 and 17.12 us at tt, ss and ff), and the logic bench's retry case makes the same start on the committed tt fit (17.32 us).
+     - The model bench's lock_time row at every corner holds a 300 MHz cold start whose calibration takes its band step (17.36, 16.88 and 17.12 us at tt, ss and ff), and the logic bench's retry case makes the same start on the committed tt fit (17.32 us).
    * - N3
      - A preset start through the register path needs 4 to 6 clk_ctrl cycles before the PFD is enabled, so the ten-cycle check run stays at 83 to 109 ns and 21 to 34 CPU-minutes a corner.
      - serious
      - The check run is on transistors alone and drives band, code, force and enable from sources through kit buffers, from a settled start. The settling run keeps the logic in d_cosim.
-     - Loop bench, check run at every corner (check_count, check_correction, power, model_agreement), about 63 ns with the enable near 28 ns, 5.5 to 6.5 CPU-minutes a corner in the clean-clone run. The divider delay behind the tank must change by under 1 ps in the last fdiv period before the enable.
+     - Loop bench, check run at every corner (check_count, check_correction, power, model_agreement), about 63 ns with the enable near 28 ns, 5.2 to 6.9 CPU-minutes a corner in the clean-clone run. The divider delay behind the tank must change by under 1 ps in the last fdiv period before the enable.
    * - N4
      - A 60 ns reference gap inside the gain calibration's up count reads the gain 2.5 times high, and the loop locks at code 3 with about 1 MHz of bandwidth and no cal_fail.
      - serious

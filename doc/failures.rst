@@ -46,7 +46,7 @@ CML dividers, cml2cmos and TSPC
 - Charge sharing in the TSPC output stage pulled the held-high node to 0.79 V. The evaluate stage was widened, the output stage narrowed and the output inverters given a low trip point.
 - cml2cmos gave 52% duty until its input PMOS was trimmed from 2 to 1.6 um.
 - The model's divider-delay deck failed its operating point at ss and -40 C (review:C1). Newton, gmin and source stepping all failed at a clock transistor of the HBT divider's master latch. A 1 Tohm shunt from every node to ground (`.option rshunt`) lets it converge and moves the chain's delay at tt by under 0.001 ps. The run then showed the converter's clk125 irregular until 10.6 ns, so the ss drift case still gives no figure.
-- At -40 C with tt or ss transistors the chain stopped dividing by 32, so the loop had no usable feedback clock. The CML dividers' currents were copies of the beta multiplier, which falls to 12.9 uA at ss and -40 C against 20.2 uA at tt, and their swings fell with it, while the block benches fed each divider an ideal 20 uA. In the chain bench at ss, -40 C, 1.14 V and 2.375 V the first CML divider's output was 0.18 V differential peak and the second's 0.09 V, clk125 ran at 11.7 ns, and no fdiv period came in 40 ns. At tt there clk125 ran at 7.2 ns. Copies scaled to 15.3 and 16.6 uA at that crossing still failed and 17.8 uA divided, so a current that follows temperature leaves little margin there. The two CML dividers and the converter now take vref (0.54 of vdd) forced across a 28 kohm rppd by an OTA, the loads' own kind of resistor, so their swing holds over process and temperature. It is 23.1 uA at tt, which adds about 0.4 mA to the dividers, and 19.6 uA at ss and 125 C. The chain bench now counts 32 in every fdiv period at all 24 crossings of process, temperature and both supplies, with 0.31 V or more out of the first CML divider. The irregular clk125 of the ss divider-delay deck at -40 C was the same fault and is gone.
+- At -40 C with tt or ss transistors the chain stopped dividing by 32, so the loop had no usable feedback clock. The CML dividers' currents were copies of the beta multiplier, which falls to 12.9 uA at ss and -40 C against 20.2 uA at tt, and their swings fell with it, while the block benches fed each divider an ideal 20 uA. In the chain bench at ss, -40 C, 1.14 V and 2.375 V the first CML divider's output was 0.18 V differential peak and the second's 0.09 V, clk125 ran at 11.7 ns, and no fdiv period came in 40 ns. At tt there clk125 ran at 7.2 ns. Copies scaled to 15.3 and 16.6 uA at that crossing still failed and 17.8 uA divided, so a current that follows temperature leaves little margin there. The two CML dividers and the converter now take vref (0.54 of vdd) forced across a 28 kohm rppd by an OTA, the loads' own kind of resistor, so their swing holds over process and temperature. It is 23.1 uA at tt, which raises the check run's power there from 36.74 to 37.13 mW, and 19.6 uA at ss and 125 C. The chain bench now counts 32 in every fdiv period at all 24 crossings of process, temperature and both supplies, with 0.31 V or more out of the first CML divider. The irregular clk125 of the ss divider-delay deck at -40 C was the same fault and is gone.
 
 Pump and filter
 ---------------

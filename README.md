@@ -16,26 +16,26 @@ The oscillator and the HBT divider run from vdd_osc (2.5 V), everything else fro
 
 ## Results
 
-The HBT divide-by-2 is drawn (doc/div2_hbt_layout.png), and every bench that uses it simulates its extraction. The other blocks are schematics at transistor level with estimated wire loads, and the model is fitted to them. Each figure names its bench and corner. They are the figures of `signoff run` on signoff/metlc.toml and signoff/div2_hbt.toml as .ci/run makes it in a clean clone (32 min of wall time and 135.8 CPU-minutes on 8 cores, against 150), and doc/datasheet.rst lists the runs and each bench's CPU time.
+The HBT divide-by-2 is drawn (doc/div2_hbt_layout.png), and every bench that uses it simulates its extraction. The other blocks are schematics at transistor level with estimated wire loads, and the model is fitted to them. Each figure names its bench and corner. They are the figures of `signoff run` on signoff/metlc.toml and signoff/div2_hbt.toml as .ci/run makes it in a clean clone (29 min of wall time and 123.6 CPU-minutes on 8 cores, against 150), and doc/datasheet.rst lists the runs and each bench's CPU time.
 
 | figure | tt | ss | ff | limit | bench, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth, worst of five references | 3.75 MHz | 3.68 MHz | 3.54 MHz | 3 to 5 MHz | model, fitted to the blocks (extracted divider, the rest schematic) |
+| closed-loop bandwidth, worst of five references | 3.75 MHz | 3.87 MHz | 3.54 MHz | 3 to 5 MHz | model, fitted to the blocks (extracted divider, the rest schematic) |
 | phase margin, worst | 60.0 deg | 59.2 deg | 58.7 deg | at least 55 deg | model |
-| lock time from cold start, worst, with a 300 MHz start that takes the calibration's band step | 17.36 us | 16.87 us | 17.12 us | at most 20 us | model, with the logic |
-| phase error, last 32 reference cycles | 1.4 ps | 4.9 ps | 0.4 ps | at most 20 ps | loop, settling run: behavioural oscillator and dividers, the rest schematic, logic in d_cosim |
+| lock time from cold start, worst, with a 300 MHz start that takes the calibration's band step | 17.36 us | 16.88 us | 17.12 us | at most 20 us | model, with the logic |
+| phase error, last 32 reference cycles | 1.4 ps | 4.9 ps | 0.3 ps | at most 20 ps | loop, settling run: behavioural oscillator and dividers, the rest schematic, logic in d_cosim |
 | starting phase error | 386 ps | 371 ps | 393 ps | at least 300 ps | the same run |
-| model against transistors, same phase step | 4.3% | 8.5% | 7.5% | at most 20% | loop, worse of the settling and check runs |
+| model against transistors, same phase step | 4.3% | 8.4% | 7.5% | at most 20% | loop, worse of the settling and check runs |
 | oscillator cycles in each fdiv period, sign of the correction | 32 in all 10, right | 32, right | 32, right | 32, right | loop, check run: the core on transistors from the settled point, control lines through kit buffers, extracted divider, the rest schematic |
-| power, both supplies, locked, both outputs running | 36.7 mW | 35.2 mW | 40.7 mW | at most 40 mW (tt) | the same run; analog core (pll_core) alone; the control logic's power is not included |
+| power, both supplies, locked, both outputs running | 37.1 mW | 34.8 mW | 41.9 mW | at most 40 mW (tt) | the same run; analog core (pll_core) alone; the control logic's power is not included |
 | oscillator range | 9.06 to 10.64 GHz | 9.00 to 10.69 GHz | 9.14 to 10.60 GHz | 9.60 to 10.08 GHz covered | vco, extracted divider as load |
 | smallest band overlap | 171% | 80% | 265% | at least 25% | vco |
-| divider duty at 9.60 and 10.08 GHz, least tank swing | 49.91% | 49.84% | 49.94% | 48 to 52% | div2_hbt (signoff/div2_hbt.toml), extracted |
-| 5 GHz output duty | 49.60% | 49.55% | 49.43% | 48 to 52% | output, extracted divider with schematic gate and buffer |
-| 5 GHz duty over 20 mismatch samples | 48.34 to 52.52% over 15, 5 unsettled | | | 48 to 52% | output, unmet (pending) |
-| shortest pulse through enable and disable, 5 and 2.5 GHz | 92.9%, 98.5% | 92.7%, 99.2% | 89.2%, 97.3% | at least 90% | enable, extracted divider; 5 GHz at ff unmet (pending) |
+| divider duty at 9.60 and 10.08 GHz, least tank swing | 49.91% | 49.82% | 49.90% | 48 to 52% | div2_hbt (signoff/div2_hbt.toml), extracted |
+| 5 GHz output duty | 49.60% | 49.55% | 49.44% | 48 to 52% | output, extracted divider with schematic gate and buffer |
+| 5 GHz duty over 20 mismatch samples | 46.84 to 52.71% over 11, 9 unsettled | | | 48 to 52% | output, unmet (pending) |
+| shortest pulse through enable and disable, 5 and 2.5 GHz | 93.0%, 98.6% | 92.7%, 99.0% | 89.3%, 98.1% | at least 90% | enable, extracted divider; 5 GHz at ff unmet (pending) |
 | pump net charge a cycle in lock, code 8 | 0.353 fC | 0.089 fC | 0.238 fC | at most 0.40 fC | charge, schematic |
-| bandwidth and window with codes held from -40 to 125 C | 3.23 to 4.57 MHz, 0.451 to 0.698 V | | | 3 to 5 MHz, 0.35 to 0.80 V | drift, model at tt |
+| bandwidth and window with codes held from -40 to 125 C | 3.23 to 4.66 MHz, 0.451 to 0.698 V | | | 3 to 5 MHz, 0.35 to 0.80 V | drift, model at tt |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic, Verilator around the models and Icarus, with the stopped reference, late writes and silent oscillator cases |
 
 The whole schematic deck takes hours a corner (it needs about 1 us after its enable to settle, at 5 to 9 ns of circuit time a CPU-minute), so the loop bench uses the two-run form: a settling run with the oscillator and dividers behavioural, fitted at the corner, and the logic in d_cosim, then ten reference cycles of the core on transistors alone from the settled point, with its control lines driven through kit buffers. `make loop` runs the whole deck through the macro until it has settled. The rows still open, the listed misses and every part not built yet are in signoff/pending.
