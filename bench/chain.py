@@ -15,6 +15,8 @@ BAND = 5
 VCTRL = 0.60
 PUMP_CODE = 16
 SUPPLY_WIRE = 0.1
+# vctrl must stay this close to VCTRL over the whole run, as the PFD is held off
+VCTRL_HELD = 2e-3
 STOP = 100e-9
 SETTLED = 60e-9
 
@@ -113,7 +115,11 @@ def main():
     for vector in ("v(xcore.up)", "v(xcore.dn)"):
         if max(table[vector]) > vdd / 2:
             raise spice.SimulationError(f"{vector} rose with the PFD held off")
-    vctrl_end = measure.value_at(time, table["v(xcore.vctrl)"], time[-1])
+    vctrl = table["v(xcore.vctrl)"]
+    moved = max(abs(value - VCTRL) for value in vctrl)
+    if moved > VCTRL_HELD:
+        raise spice.SimulationError(f"vctrl moved {moved * 1e3:.1f} mV from {VCTRL} V with the PFD held off")
+    vctrl_end = measure.value_at(time, vctrl, time[-1])
 
     # CYCLES IN EACH FDIV PERIOD
     tank = [p - n for p, n in zip(table["v(xcore.tank_p)"], table["v(xcore.tank_n)"])]

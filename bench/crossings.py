@@ -296,6 +296,8 @@ def main():
     jobs = [(CHAIN, crossing) for crossing in chain_chosen if CHAIN in names]
     jobs += [(bench, crossing) for bench in sorted(names, key=lambda name: name not in COMMAND_BENCHES)
              if bench != CHAIN for crossing in chosen]
+    if not jobs:
+        raise CrossingError("no chosen bench runs at the chosen crossings")
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {}

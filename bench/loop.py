@@ -37,7 +37,6 @@ CHECK_START_ERROR = 175e-12
 FULL_START_ERROR = 400e-12
 PROBE_MARGIN = 20e-12
 
-
 # a settled run has under this much transient left at the start of its lock window, and the
 # first reading comes where the model has settled that far
 SETTLED = 2e-12
@@ -374,8 +373,8 @@ def whole_deck(corner, band, code, vctrl, vc1, title, kick):
 
 CONTROL_EDGE = 50e-12
 # The enable follows reference edge 8. The tank settles within about 10 ns of the start, but
-# the dividers' AC-coupled stages, the CML to CMOS converter most, move fdiv by about 17 ps
-# (tt) to 35 ps (ss) with a time constant of 3 to 5 ns. The reference shift can bring the
+# the dividers' AC-coupled stages, the CML to CMOS converter most, move fdiv by about 15 ps
+# (tt) to 33 ps (ss) with a time constant of 3 to 5 ns. The reference shift can bring the
 # enable up to half a period earlier, so edge 7 left 1.2 ps of move a period at ss.
 CHECK_ENABLE_INDEX = 8
 # the dividers' delay behind the tank moves by under this much in the last fdiv period before

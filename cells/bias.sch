@@ -231,7 +231,7 @@ T {The varactors move the charge on vbias_var with the swing, and the frequency 
 T {so the node is held by the replica's 0.7 kohm (about 2 ns with C3 and the varactor gates) and not filtered by a high-value resistor.} -50 2480 0 0 0.2 0.2 {}
 T {The replica's current comes from R6 and not from a mirror of the beta multiplier, whose flicker noise would reach vbias_var.} -50 2510 0 0 0.2 0.2 {}
 T {CONSTANT-SWING DIVIDER BIAS} -50 2650 0 0 0.3 0.3 {}
-T {The CML dividers' currents are vref across R9, an rppd like their loads, so each divider's swing holds over process and temperature.} -50 2700 0 0 0.2 0.2 {}
+T {The CML dividers' currents are vref across R9, an rppd like their loads, so each divider's current times its load holds over process and temperature.} -50 2700 0 0 0.2 0.2 {}
 T {A copy of the beta multiplier falls to 63 percent of its tt current at ss, -40 C and 1.14 V, where the second divider stops dividing.} -50 2730 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2900 0 0 {name=R7 w=0.5e-6 l=120e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 0 2870 0 1 {name=l155 lab=vdd}

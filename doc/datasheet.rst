@@ -12,7 +12,7 @@ The oscillator is a cross-coupled npn13G2 pair on a 0.6 nH coil (Q 11 at 10 GHz,
 
 The divider chain is an HBT CML divide-by-2 at 10 GHz with AC-coupled outputs into the 1.2 V domain, two sg13_lv CML divide-by-2 stages, a CML-to-CMOS converter and a TSPC divide-by-4 whose Gray state is brought out for the logic's frequency counter. Each output has a retiming CML gate, so enable and disable pass whole pulses, and a CML buffer into the sampler.
 
-The two CML dividers and the converter take their bias from a constant-swing reference in the bias cell. An OTA forces vref, 0.54 of vdd, across a 28 kohm rppd, and PMOS copies of that current (23.1 uA at tt, 19.6 uA at ss, 27.3 uA at ff, bias bench at each corner) feed each cell. The dividers' loads are rppd too, so their swing holds over process and temperature and follows vdd. The HBT divider, the output gates and the buffers still take copies of the beta multiplier (review:M4 on the pending list).
+The two CML dividers and the converter take their bias from a constant-swing reference in the bias cell. An OTA forces vref, 0.54 of vdd, across a 28 kohm rppd, and PMOS copies of that current (23.1 uA at tt, 19.6 uA at ss, 27.3 uA at ff, bias bench at each corner) feed each cell. The dividers' loads are rppd too, so each stage's tail current times its load resistance holds over process and temperature and follows vdd. The swings that the chain bench reads still move with the HBT divider's output, which follows the beta multiplier (table under Crossings). The HBT divider, the output gates and the buffers still take copies of the beta multiplier (review:M4 on the pending list).
 
 Pins
 ----
@@ -269,7 +269,7 @@ Band and pump code are held once calibrated. The drift bench calibrates the mode
      - 0.451 to 0.698 V
      - drift_window_low and high, 0.35 to 0.80 V
 
-The sign-off run holds the drift rows at tt. `make drift CORNER=ff` runs the same case on the ff process. Its command (`signoff sim signoff/metlc.toml drift --corner ff`, run outside CI on this revision's circuits) meets every drift row: 3.27 to 4.20 MHz, at least 57.3 deg, and vctrl from 0.507 to 0.696 V. At ss the divider-delay deck at -40 C needed a 1 Tohm shunt on every node to reach its operating point. On the constant-swing divider bias its clk125 is regular from its first period and every fdiv period holds 32 cycles, but the model's edge deck then fails its own check of the PFD's pulse widths by 22.0 ps, so the ss case gives no figure (review:C1 on the pending list).
+The sign-off run holds the drift rows at tt. `make drift CORNER=ff` runs the same case on the ff process. Its command (`signoff sim signoff/metlc.toml drift --corner ff`, run outside CI on this revision's circuits) meets every drift row: 3.27 to 4.20 MHz, at least 57.3 deg, and vctrl from 0.507 to 0.696 V. At ss the divider-delay deck at -40 C needed a 1 Tohm shunt on every node to reach its operating point. On the constant-swing divider bias its clk125 is regular after its first period, which the start cuts short, and every fdiv period holds 32 cycles, but the model's edge deck then fails its own check of the PFD's pulse widths by 22.0 ps, so the ss case gives no figure (review:C1 on the pending list).
 
 The logic bench's count_error case misses the plan's expectation of 8% around 3.8 MHz when a calibration count is forced by two counts with the refitted ss model (4.51 MHz) and ff model (3.44 and 4.34 MHz), run by make model. With the tt fit it stays within 8%. It is on the pending list as a listed miss.
 
@@ -282,7 +282,7 @@ The whole deck of schematic transistors runs 5 to 9 ns of circuit time a CPU-min
 - The check run is the pll_core level on transistors alone, with the extracted HBT divider. Nothing of the logic acts in it but the PFD's enable, so its control lines (band, pump code, force, the PFD enable and both output enables) come from sources with 50 ps edges through 100 ohm into kit buffers (sg13g2_buf_1), and the code lines then pass the same 10 ohm wires as in the macro. Band and code are set from the start, force is 00 and both outputs run, as in lock. vctrl and vc1 start at the settled run's values and the tank is kicked. The run stops at 22.9 ns, reads fdiv and ref_int, moves the reference in two halves while it is low, and times the enable between reference edges 8 and 9 so that fdiv leads by about 175 ps at the first compared pair. Before the enable the fdiv period, the tank frequency and the dividers' delay behind the tank (under 1 ps of change over the last fdiv period) must have settled. It then runs ten reference cycles, about 63 ns in all, counts the oscillator cycles in every fdiv period, checks that the pump moves C1 against the error and reads the power of both supplies.
 - The model starts a phase step from each run's own band, code, vctrl, vc1 and first compared pair, and model_agreement is the worse of the two runs.
 
-The tank settles within about 10 ns of the start, but the dividers' delay behind it keeps shrinking for longer (17 ps at tt and 35 ps at ss, with a time constant of 3 to 5 ns, mostly the CML-to-CMOS converter and the bias of the second CML divider's clock inputs), which puts the enable at about 28 ns. The check run through the macro, which it replaces, needed 51 to 54 ns before the enable for the register writes and the logic's reset synchroniser. That run also held both outputs off, since the logic gates them until lock, and read 37.08 mW at tt. With both outputs running, as the power row asks, the new deck read 36.74 mW on the revision that brought it in, and 37.09 mW with them held off. On the constant-swing divider bias it reads 37.13 mW.
+The tank settles within about 10 ns of the start, but the dividers' delay behind it keeps shrinking for longer (about 15 ps at tt and 33 ps at ss in the sign-off run's check runs, with a time constant of 3 to 5 ns, mostly the CML-to-CMOS converter and the bias of the second CML divider's clock inputs), which puts the enable at about 28 ns. The check run through the macro, which it replaces, needed 51 to 54 ns before the enable for the register writes and the logic's reset synchroniser. That run also held both outputs off, since the logic gates them until lock, and read 37.08 mW at tt. With both outputs running, as the power row asks, the new deck read 36.74 mW on the revision that brought it in, and 37.09 mW with them held off. On the constant-swing divider bias it reads 37.13 mW.
 
 Figures are from the loop bench of the sign-off run below (`signoff run signoff/metlc.toml` in a clean clone). The check run has the extracted HBT divider and the rest schematic, and the settling run has no HBT divider. At ff the power is 41.9 mW, where the power row does not apply.
 

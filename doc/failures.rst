@@ -46,7 +46,7 @@ CML dividers, cml2cmos and TSPC
 - Charge sharing in the TSPC output stage pulled the held-high node to 0.79 V. The evaluate stage was widened, the output stage narrowed and the output inverters given a low trip point.
 - cml2cmos gave 52% duty until its input PMOS was trimmed from 2 to 1.6 um.
 - The model's divider-delay deck failed its operating point at ss and -40 C (review:C1). Newton, gmin and source stepping all failed at a clock transistor of the HBT divider's master latch. A 1 Tohm shunt from every node to ground (`.option rshunt`) lets it converge and moves the chain's delay at tt by under 0.001 ps. The run then showed the converter's clk125 irregular until 10.6 ns, so the ss drift case still gives no figure.
-- At -40 C with tt or ss transistors the chain stopped dividing by 32, so the loop had no usable feedback clock. The CML dividers' currents were copies of the beta multiplier, which falls to 12.9 uA at ss and -40 C against 20.2 uA at tt, and their swings fell with it, while the block benches fed each divider an ideal 20 uA. In the chain bench at ss, -40 C, 1.14 V and 2.375 V the first CML divider's output was 0.18 V differential peak and the second's 0.09 V, clk125 ran at 11.7 ns, and no fdiv period came in 40 ns. At tt there clk125 ran at 7.2 ns. Copies scaled to 15.3 and 16.6 uA at that crossing still failed and 17.8 uA divided, so a current that follows temperature leaves little margin there. The two CML dividers and the converter now take vref (0.54 of vdd) forced across a 28 kohm rppd by an OTA, the loads' own kind of resistor, so their swing holds over process and temperature. It is 23.1 uA at tt, which raises the check run's power there from 36.74 to 37.13 mW, and 19.6 uA at ss and 125 C. The chain bench now counts 32 in every fdiv period at all 24 crossings of process, temperature and both supplies, with 0.31 V or more out of the first CML divider. The irregular clk125 of the ss divider-delay deck at -40 C was the same fault and is gone.
+- At -40 C with tt or ss transistors the chain stopped dividing by 32, so the loop had no usable feedback clock. The CML dividers' currents were copies of the beta multiplier, which falls to 12.9 uA at ss and -40 C against 20.2 uA at tt, and their swings fell with it, while the block benches fed each divider an ideal 20 uA. In the chain bench at ss, -40 C, 1.14 V and 2.375 V the first CML divider's output was 0.18 V differential peak and the second's 0.09 V, clk125 ran at 11.7 ns, and no fdiv period came in 40 ns. At tt there clk125 ran at 7.2 ns. Copies scaled to 15.3 and 16.6 uA at that crossing still failed and 17.8 uA divided, so a current that follows temperature leaves little margin there. The two CML dividers and the converter now take vref (0.54 of vdd) forced across a 28 kohm rppd by an OTA, the loads' own kind of resistor, so each stage's current times its load resistance holds over process and temperature. It is 23.1 uA at tt, which raises the check run's power there from 36.74 to 37.13 mW, and 19.6 uA at ss and 125 C. The chain bench now counts 32 in every fdiv period at all 24 crossings of process, temperature and both supplies, with 0.31 V or more out of the first CML divider. The irregular clk125 of the ss divider-delay deck at -40 C was the same fault and is gone.
 
 Pump and filter
 ---------------
@@ -128,7 +128,7 @@ Benches
 - make loop in a new clone stopped at once, because the extracted divider it simulates is built by make layout-extract, and with the extraction built the whole deck ran its fixed 0.8 us and exited 1 on 2.70 ps of transient left against the bench's 2 ps. make loop now builds the extraction first and runs the whole deck as the settling run does, read every 32 cycles from where the model has settled until it has settled and locked, with a progress line at each reading. Its first run that way wrote no windows register, so the lock detector kept the reset windows of 256 cycles and needed 3.3 us of steady phase, longer than the run's longest 1.84 us. The whole deck now writes the windows as the settling run does (lock windows of 64 cycles) and starts the PFD one clk_ctrl edge later.
 - KLU first looked a fifth faster than Sparse on the oscillator deck, from runs on a loaded machine. One after the other on a quiet machine the two took the same time (10.8 against 10.9 s and 10.3 against 10.0 s), and KLU stayed only on the check deck, where it ran 5.2 against 6.3 CPU-minutes with every figure equal. CPU times are compared from runs made side by side or on a quiet machine.
 - On the constant-swing divider bias KLU's first factorisation in the ss check run's dynamic gmin stepping reported the extracted HBT divider's base node singular, and the run check refused the run, though the stepping then completed. The check deck now runs on Sparse like every other deck.
-- On Sparse the ss check run then stopped on its own settling check: the dividers' delay behind the tank still moved by 1.20 ps a period at the enable. That delay settles from about 44 ps with each period's move half the one before (-14.2, -9.5, -4.9, -2.5, -1.2 ps), and with the constant-swing divider bias the reference shift came out at -1.22 ns, which put the enable at 23.4 ns. The chain bench at ss and 125 C shows the same settling. The enable now follows reference edge 8, where the move is about 0.6 ps at most.
+- On Sparse the ss check run then stopped on its own settling check: the dividers' delay behind the tank still moved by 1.20 ps a period at the enable. That delay shrinks by about 35 ps after the start, each period's move about half the one before (-14.2, -9.5, -4.9, -2.5, -1.2 ps), and with the constant-swing divider bias the reference shift came out at -1.22 ns, which put the enable at 23.4 ns. The chain bench at ss and 125 C shows the same settling. The enable now follows reference edge 8, where the move is about 0.6 ps at most.
 
 Constant-swing bias and output rework
 -------------------------------------
